@@ -1,0 +1,66 @@
+# terminal-frame-timer build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/logic/frame_logic.spice build/logic/frame_stim.vvp
+
+.PHONY: all netlist logic demo check unit signoff pending clean
+
+all: netlist logic
+
+# leaf cells from their schematics
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME}/.xschem"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* was not written"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; exit 1; }
+
+# frame logic on kit cells, and the frame bench's stimulus
+logic: $(LOGIC)
+
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_PORTS := clk en pd por_n test_short vsync_in vsync_out tick_out en_a preset
+
+build/logic/frame_logic.v: rtl/frame_logic.sv scripts/synth_logic.tcl
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/frame_logic.spice: build/logic/frame_logic.v scripts/logic_spice.py
+	python3 scripts/logic_spice.py $< --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  --liberty $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --output $@ --ports "$(LOGIC_PORTS)"
+
+build/logic/frame_stim.vvp: benches/frame_stim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# whole macro at typical: wake-up and Vsync blocking on the short divider
+demo: netlist logic
+	signoff sim signoff/frame_timer.toml frame --corner tt
+
+# tests of the project's own code, then the sign-off of every configuration
+check: netlist logic unit signoff pending
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	python3 tests/logic_spice_test.py
+	sh tests/logic_stim_test.sh
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+
+clean:
+	rm -rf build/xschem build/logic build/signoff

@@ -1,0 +1,144 @@
+// Frame limiter of the frame timer. A divider on the oscillator clock sets open once every
+// 2^14 cycles (2^4 with test_short), and only a Vsync that rises while open is set reaches
+// vsync_out, whole. The pass is decided on two delayed copies of vsync_in, so a Vsync on the
+// opening edge resolves once, and a sticky passed flag crosses back through two flops to restart
+// the divider. Off resets every flop, blocks vsync_out and holds preset until the eighth clock
+// edge after wake.
+
+module frame_logic (
+    input  logic clk,
+    input  logic en,
+    input  logic pd,
+    input  logic por_n,
+    input  logic test_short,
+    input  logic vsync_in,
+    output logic vsync_out,
+    output logic tick_out,
+    output logic en_a,
+    output logic preset
+);
+
+    localparam int WIDTH = 14;
+    // delay cells, vs_d1 1.85 ns and vs_d2 10.1 ns at tt in the kit-netlist smoke run
+    localparam int EARLY_CELLS = 5;
+    localparam int LATE_CELLS = 23;
+    localparam int CELLS = EARLY_CELLS + LATE_CELLS;
+
+    logic off;
+    logic [WIDTH-1:0] cnt;
+    logic terminal;
+    logic open;
+    logic p_s1, p_s2;
+    logic pass, pass_r, passed;
+    logic vs_d1, vs_d2;
+    logic [3:0] preset_count;
+    logic open_clear, pass_clear, pass_r_clear, passed_clear;
+
+    // enable
+    assign off = !en || pd || !por_n;
+    assign en_a = !off;
+
+    // clock buffer
+    // The oscillator's clk has current-starved edges of a few ns; the flops must only ever see
+    // the regenerated edge of one kit clock buffer.
+    logic clk_buf;
+
+    (* keep *) sky130_fd_sc_hd__clkbuf_4 clock_buffer (
+        .A(clk),
+        .X(clk_buf)
+    );
+
+    // vsync delay line
+    logic [CELLS:0] vsync_tap;
+    assign vsync_tap[0] = vsync_in;
+
+    for (genvar i = 0; i < CELLS; i++) begin : delay
+        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 stage (
+            .A(vsync_tap[i]),
+            .X(vsync_tap[i+1])
+        );
+    end
+
+    assign vs_d1 = vsync_tap[EARLY_CELLS];
+    assign vs_d2 = vsync_tap[CELLS];
+
+    // interval divider
+    assign terminal = test_short ? (cnt[3:0] == 4'hf) : (cnt == {WIDTH{1'b1}});
+
+    always_ff @(posedge clk_buf or posedge off) begin
+        if (off)
+            cnt <= '0;
+        else if (p_s2 || terminal)
+            cnt <= '0;
+        else
+            cnt <= cnt + 1'b1;
+    end
+
+    assign tick_out = test_short ? cnt[3] : cnt[WIDTH-1];
+
+    // open window
+    assign open_clear = off || passed;
+
+    // The set is also gated by the synchroniser. passed clears on the edge that raises p_s2, one
+    // edge before the divider restarts, so a terminal count in that gap would reopen the window.
+    always_ff @(posedge clk_buf or posedge open_clear) begin
+        if (open_clear)
+            open <= 1'b0;
+        else if (terminal && !p_s1 && !p_s2)
+            open <= 1'b1;
+    end
+
+    // passed synchroniser
+    always_ff @(posedge clk_buf or posedge off) begin
+        if (off) begin
+            p_s1 <= 1'b0;
+            p_s2 <= 1'b0;
+        end else begin
+            p_s1 <= passed;
+            p_s2 <= p_s1;
+        end
+    end
+
+    // pass decision
+    assign pass_clear = off || !vsync_in;
+
+    always_ff @(posedge vs_d1 or posedge pass_clear) begin
+        if (pass_clear)
+            pass <= 1'b0;
+        else
+            pass <= open;
+    end
+
+    // resampled pass
+    assign pass_r_clear = off || !(vs_d1 || vs_d2);
+
+    always_ff @(posedge vs_d2 or posedge pass_r_clear) begin
+        if (pass_r_clear)
+            pass_r <= 1'b0;
+        else
+            pass_r <= pass;
+    end
+
+    // sticky passed flag
+    assign passed_clear = off || p_s2;
+
+    always_ff @(posedge pass_r or posedge passed_clear) begin
+        if (passed_clear)
+            passed <= 1'b0;
+        else
+            passed <= 1'b1;
+    end
+
+    assign vsync_out = vs_d2 && pass_r && !off;
+
+    // preset sequence
+    always_ff @(posedge clk_buf or posedge off) begin
+        if (off)
+            preset_count <= '0;
+        else if (!preset_count[3])
+            preset_count <= preset_count + 1'b1;
+    end
+
+    assign preset = !preset_count[3];
+
+endmodule
