@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGIC := build/logic/frame_logic.spice build/logic/frame_stim.vvp
+LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
 .PHONY: all netlist logic demo check unit signoff pending clean
 
@@ -36,9 +36,24 @@ build/logic/frame_logic.spice: build/logic/frame_logic.v scripts/logic_spice.py
 	python3 scripts/logic_spice.py $< --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	  --liberty $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --output $@ --ports "$(LOGIC_PORTS)"
 
-build/logic/frame_stim.vvp: benches/frame_stim.sv
-	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+# The RTL with the Vsync source and checker, and the RTL alone, as d_cosim libraries for the
+# whole-macro benches. Verilator is used because Icarus cannot step back when ngspice rejects a
+# time step, and reports each such case as an error. vlnggen names its output after the first
+# .v file, so each library is built in a folder of its own and renamed.
+VLNGGEN := ngspice -- vlnggen --timing -Wno-fatal -Wno-lint -Wno-style
+CELL_MODELS := benches/clkbuf4_model.v benches/dlygate4sd3_model.v
+
+build/logic/frame_rtl.so: benches/frame_cosim.sv benches/frame_stim.sv rtl/frame_logic.sv $(CELL_MODELS)
+	rm -rf build/logic/vl_frame && mkdir -p build/logic/vl_frame
+	cd build/logic/vl_frame && $(VLNGGEN) --top-module frame_cosim $(abspath $^) < /dev/null > build.log 2>&1
+	@test -f build/logic/vl_frame/clkbuf4_model.so || { tail -30 build/logic/vl_frame/build.log; exit 1; }
+	mv build/logic/vl_frame/clkbuf4_model.so $@
+
+build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
+	rm -rf build/logic/vl_logic && mkdir -p build/logic/vl_logic
+	cd build/logic/vl_logic && $(VLNGGEN) --top-module logic_cosim $(abspath $^) < /dev/null > build.log 2>&1
+	@test -f build/logic/vl_logic/clkbuf4_model.so || { tail -30 build/logic/vl_logic/build.log; exit 1; }
+	mv build/logic/vl_logic/clkbuf4_model.so $@
 
 # whole macro at typical: wake-up and Vsync blocking on the short divider
 demo: netlist logic

@@ -113,5 +113,6 @@ else
   end
 end
 echo "gain_db = $&gain_db"
+rusage time
 .endc
 .end

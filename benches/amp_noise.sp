@@ -88,5 +88,6 @@ end
 noise v(out) vref_src lin 1 100 100
 let input_nv_rthz = inoise_spectrum*1e9
 echo "input_nv_rthz = $&input_nv_rthz"
+rusage time
 .endc
 .end

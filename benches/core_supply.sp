@@ -26,26 +26,26 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(clk) v(xcore.vc)
-.tran 50n 300u
+.tran 50n 400u
 
 .control
 alter vsup 1.7
 run
-meas tran t_a17 when v(clk)=0.9 rise=20
-meas tran t_b17 when v(clk)=0.9 rise=36
+meas tran t_a17 when v(clk)=0.9 rise=16
+meas tran t_b17 when v(clk)=0.9 rise=32
 set p17 = $&t_b17
 set q17 = $&t_a17
 alter vsup 1.8
 run
-meas tran t_a18 when v(clk)=0.9 rise=20
-meas tran t_b18 when v(clk)=0.9 rise=36
+meas tran t_a18 when v(clk)=0.9 rise=16
+meas tran t_b18 when v(clk)=0.9 rise=32
 meas tran vc18 avg v(xcore.vc) from=t_a18 to=t_b18
 set p18 = $&t_b18
 set q18 = $&t_a18
 alter vsup 1.9
 run
-meas tran t_a19 when v(clk)=0.9 rise=20
-meas tran t_b19 when v(clk)=0.9 rise=36
+meas tran t_a19 when v(clk)=0.9 rise=16
+meas tran t_b19 when v(clk)=0.9 rise=32
 set p19 = $&t_b19
 set q19 = $&t_a19
 let period_17 = ($p17 - $q17)/16
@@ -57,5 +57,6 @@ print period_us
 print drift_pct
 let drift_pct = 100*(period_19/period_18 - 1)
 print drift_pct
+rusage time
 .endc
 .end

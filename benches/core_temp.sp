@@ -26,26 +26,26 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(clk) v(xcore.vc)
-.tran 50n 300u
+.tran 50n 400u
 
 .control
 option temp=27
 run
-meas tran t_a27 when v(clk)=0.9 rise=20
-meas tran t_b27 when v(clk)=0.9 rise=36
+meas tran t_a27 when v(clk)=0.9 rise=16
+meas tran t_b27 when v(clk)=0.9 rise=32
 meas tran vc27 avg v(xcore.vc) from=t_a27 to=t_b27
 set p27 = $&t_b27
 set q27 = $&t_a27
 option temp=-40
 run
-meas tran t_acold when v(clk)=0.9 rise=20
-meas tran t_bcold when v(clk)=0.9 rise=36
+meas tran t_acold when v(clk)=0.9 rise=16
+meas tran t_bcold when v(clk)=0.9 rise=32
 set pcold = $&t_bcold
 set qcold = $&t_acold
 option temp=100
 run
-meas tran t_ahot when v(clk)=0.9 rise=20
-meas tran t_bhot when v(clk)=0.9 rise=36
+meas tran t_ahot when v(clk)=0.9 rise=16
+meas tran t_bhot when v(clk)=0.9 rise=32
 set phot = $&t_bhot
 set qhot = $&t_ahot
 let period_27 = ($p27 - $q27)/16
@@ -57,5 +57,6 @@ print period_us
 print drift_pct
 let drift_pct = 100*(period_hot/period_27 - 1)
 print drift_pct
+rusage time
 .endc
 .end

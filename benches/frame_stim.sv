@@ -1,7 +1,10 @@
 // Vsync stimulus and checker of the frame bench, run inside ngspice by d_cosim
 `timescale 1ns/1ps
 
-module frame_stim (
+module frame_stim #(
+    // The deck runs 800 us; a sequence still open then is reported with its open checks as errors.
+    parameter real WATCHDOG_NS = 795000.0
+) (
     input  wire [1:0] sense,
     output reg  [9:0] drive
 );
@@ -14,6 +17,9 @@ module frame_stim (
     localparam real NORMAL_NS = 2000.0;
     localparam real SHORT_NS = 1000.0;
     localparam real LATE_NS = 50.0;
+    localparam real LEAD_NS = 500.0;
+    localparam integer PERIOD_FROM = 40;
+    localparam integer PERIOD_EDGES = 16;
     localparam integer EXPECT_BLOCK = 0;
     localparam integer EXPECT_PASS = 1;
     localparam integer EXPECT_EITHER = 2;
@@ -33,6 +39,8 @@ module frame_stim (
     integer decision_edge;
     reg pass_seen;
     event counted;
+    realtime period_start, period_end;
+    reg finished;
 
     // pulse bookkeeping
     integer expected;
@@ -57,6 +65,10 @@ module frame_stim (
         if (en) begin
             edge_count = edge_count + 1;
             total_edges = total_edges + 1;
+            if (total_edges == PERIOD_FROM)
+                period_start = $realtime;
+            if (total_edges == PERIOD_FROM + PERIOD_EDGES)
+                period_end = $realtime;
             if (pass_seen) begin
                 decision_edge = edge_count + INTERVAL + RESTART;
                 pass_seen = 1'b0;
@@ -119,8 +131,13 @@ module frame_stim (
         end
     endfunction
 
+    // Vsyncs start this long after their clk edge, clear of the oscillator's switching, except
+    // the one that is placed on the decision edge itself.
+    real lead_ns;
+
     task rise;
         begin
+            #(lead_ns);
             expected = decide(edge_count);
             out_rises = 0;
             in_rise = $realtime;
@@ -172,12 +189,16 @@ module frame_stim (
     initial begin
         vsync_in = 1'b0;
         en = 1'b0;
+        lead_ns = LEAD_NS;
         errors = 0;
         pending = PULSES;
         edge_count = 0;
         total_edges = 0;
         decision_edge = INTERVAL;
         pass_seen = 1'b0;
+        finished = 1'b0;
+        period_start = 0.0;
+        period_end = 0.0;
         out_rises = 0;
         in_rise = 0.0;
         in_fall = 0.0;
@@ -216,7 +237,9 @@ module frame_stim (
         // on the decision edge itself
         wait_edge(decision_edge);
         mark = edge_count;
+        lead_ns = 0.0;
         timed_pulse(NORMAL_NS);
+        lead_ns = LEAD_NS;
         $display("frame_stim: Vsync on decision edge %0d %0s", mark, last_passed ? "passed" : "blocked");
 
         // one interval later
@@ -239,7 +262,25 @@ module frame_stim (
         timed_pulse(NORMAL_NS);
 
         wait_edge(edge_count + MARGIN);
+        finished = 1'b1;
         $display("frame_stim: sequence done after %0d clk edges, %0d errors", total_edges, errors);
+        report;
+    end
+
+    task report;
+        begin
+            if (period_end > period_start)
+                $display("period_us = %0.5f", (period_end - period_start) / PERIOD_EDGES / 1000.0);
+            $display("errors = %0d", errors + pending);
+        end
+    endtask
+
+    initial begin
+        #(WATCHDOG_NS);
+        if (!finished) begin
+            $display("frame_stim: sequence not finished after %0d clk edges, %0d checks open", total_edges, pending);
+            report;
+        end
     end
 
 endmodule

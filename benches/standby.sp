@@ -46,5 +46,6 @@ let vccd_off_na = 1e9*logic_en
 print vccd_off_na
 let vccd_off_na = 1e9*logic_pd
 print vccd_off_na
+rusage time
 .endc
 .end

@@ -1,7 +1,9 @@
 * supply: enabled current and supply-current excursion, supplies fed through 10 Ohm, code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include macro_cells.inc
-.option method=gear trtol=1 klu
+.option method=gear chgtol=1e-16 trtol=1 klu
+* The kit flops lose their state when a time step spans a clock edge; chgtol and trtol make
+* ngspice resolve every edge (see doc/failures.md).
 .param vdd=1.8 vccd=1.8
 
 vsa vdda_src 0 {vdd}
@@ -28,13 +30,17 @@ xdut vdda vssa vccd vssd ibias en pd por_n t0 t1 t2 t3 t4 t5 test_short vsync_in
 cw_out vsync_out 0 50f
 cw_tick tick_out 0 50f
 
-.save v(xdut.clk) i(vsa) i(vsc) i(vibias)
-.tran 50n 350u
+.save v(xdut.clk) v(xdut.preset) i(vsa) i(vsc) i(vibias)
+.tran 50n 250u
 
 .control
 run
-meas tran t_first when v(xdut.clk)=0.9 rise=26
-meas tran t_last when v(xdut.clk)=0.9 rise=42
+meas tran t_first when v(xdut.clk)=0.9 rise=14
+meas tran t_last when v(xdut.clk)=0.9 rise=30
+meas tran preset_max max v(xdut.preset) from=t_first to=t_last
+if preset_max > 0.5
+  echo "Error: preset is asserted inside the measured cycles, so the logic did not run its sequence"
+end
 let idda = -i(vsa)
 let iccd = -i(vsc)
 let ibin = i(vibias)
@@ -53,5 +59,6 @@ let vccd_excursion_ua = 1e6*max(iccd_max - iccd_avg, iccd_avg - iccd_min)
 print enabled_ua vdda_ua vccd_ua
 print excursion_ua
 print vccd_excursion_ua
+rusage time
 .endc
 .end

@@ -27,7 +27,7 @@ module logic_stim_top;
 
     always #(HALF_PERIOD_NS) clk = ~clk;
 
-    frame_stim stimulus (
+    frame_stim #(.WATCHDOG_NS(5.0e6)) stimulus (
         .sense({vsync_out, clk}),
         .drive(drive)
     );

@@ -16,8 +16,8 @@ C {ipin.sym} -400 -20 0 0 {name=p8 lab=t2}
 C {ipin.sym} -400 20 0 0 {name=p9 lab=t3}
 C {ipin.sym} -400 60 0 0 {name=p10 lab=t4}
 C {ipin.sym} -400 100 0 0 {name=p11 lab=t5}
-T {charge switch: Ron ~1.3 kOhm, 0.2% of R} 40 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MCHG L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {charge switch: hvt, as the cell sits in reset while off and a standard pfet leaks 120 nA at 100 C} 40 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MCHG L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=chg_n}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=rtop}

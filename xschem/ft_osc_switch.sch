@@ -333,13 +333,13 @@ C {lab_pin.sym} 1070 370 0 0 {name=l237 lab=rb}
 C {lab_pin.sym} 1070 430 0 0 {name=l238 lab=vosc}
 C {lab_pin.sym} 1030 400 0 0 {name=l239 lab=mb_n}
 C {lab_pin.sym} 1070 400 0 0 {name=l240 lab=vdda}
-T {preset switches: vx to vref and vc to vpre; the amplifier output is held open meanwhile} 900 520 0 0 0.2 0.2 {}
+T {preset switches: vx to vref and vc to vpre. Off, vref and vpre sit at vdda, so the pfets are hvt with L = 0.5 to hold their leakage} 900 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MN31 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l241 lab=vx}
 C {lab_pin.sym} 880 600 0 0 {name=l242 lab=pe}
 C {lab_pin.sym} 920 630 0 0 {name=l243 lab=vref}
 C {lab_pin.sym} 920 600 0 0 {name=l244 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 600 0 0 {name=MP31 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 600 0 0 {name=MP31 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1070 570 0 0 {name=l245 lab=vx}
 C {lab_pin.sym} 1070 630 0 0 {name=l246 lab=vref}
 C {lab_pin.sym} 1030 600 0 0 {name=l247 lab=pe_n}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 920 720 0 0 {name=l249 lab=vc}
 C {lab_pin.sym} 880 750 0 0 {name=l250 lab=pe}
 C {lab_pin.sym} 920 780 0 0 {name=l251 lab=vpre}
 C {lab_pin.sym} 920 750 0 0 {name=l252 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 750 0 0 {name=MP32 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 750 0 0 {name=MP32 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1070 720 0 0 {name=l253 lab=vc}
 C {lab_pin.sym} 1070 780 0 0 {name=l254 lab=vpre}
 C {lab_pin.sym} 1030 750 0 0 {name=l255 lab=pe_n}

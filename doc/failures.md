@@ -55,3 +55,40 @@ failed the same way; the kit cells need the edge resolved.
 Fix: the transistor-level macro decks run with `.option method=gear trtol=1`, which held every
 flop over 200 us at a cost of 20% more time points; reltol = 1e-4 or a 10 ns maximum step also
 held, at 30% and 300% more run time.
+
+## Whole-macro transient with the logic on kit-cell transistors
+Cause: besides the 20 ns step across a clock edge above, the kit flops miscounted with every
+cheap setting tried on a 200 us wake-up deck at tt: trapezoidal integration, trtol = 1, chgtol
+from 1e-15 to 1e-18, reltol = 1e-4, a 10 ns or 5 ns maximum step, rshunt, and an observer bridge
+on clk. With an ideal clock of 0.5 ns edges but no breakpoints, the logic alone miscounted too
+while a single flop did not. Only gear with chgtol = 1e-16 and trtol = 1 ran the macro
+correctly over 200 us, at 27,500 time points (480 around each clock edge) and 651 CPU seconds,
+about 45 CPU minutes for one frame bench.
+Fix: the frame and wakeup benches co-simulate the logic (below); the supply bench, which needs
+the vccd current of the kit cells, keeps them as transistors with chgtol = 1e-16 and trtol = 1
+over 250 us and fails if preset is asserted inside its measured cycles.
+
+## Icarus co-simulation voided by time reversals
+Cause: with the logic and the Vsync checker in Icarus through d_cosim, the frame sequence ran
+at tt in 36 CPU seconds and ended with 0 errors, but ngspice's Icarus shim printed 26 "time
+reversal" errors. When ngspice rejects a trial time point at which Icarus has already run,
+Icarus cannot go back. A 20 ns or 10 ns maximum step left 1 to 3, Vsyncs moved 500 ns clear of
+their clk edge left 18, lvltim = 1 left 5; every such run is void.
+Fix: the same sources built by Verilator (vlnggen) with --timing, whose shim steps forward to
+the analog time without that error: the frame bench at tt then ends with 0 errors and no error
+line. Built from the synthesised netlist on the kit's Verilog models, Verilator gave one wrong
+decision at edge 37, which Icarus on the same netlist does not give; the benches therefore
+co-simulate the RTL, and the netlist's own check stays the Icarus run of tests/logic_stim_test.sh.
+
+## Disabled current over the limit at ff_hot
+Cause: in the off state each half-cell sits in reset, so its charge pfet (pfet_01v8, W/L 2/0.15)
+leaked 119 nA from vdda through R at ff, 1.9 V, 100 C, and the two preset switches' pfets,
+with vref and vpre at vdda and vx and vc clamped low, leaked 39 and 42 nA: 328 nA against 300
+(standby bench at ff_hot).
+Fix: the charge switch is pfet_01v8_hvt of the same size and the preset pfets are
+pfet_01v8_hvt with L = 0.5: 8.8 nA at ff_hot.
+
+## Core benches too short at ss_cold
+Cause: with res and cap high the period at ss_cold is about 9.6 us, and the 36th clk rise
+came after the 300 us the decks ran, so the period measures failed there.
+Fix: 400 us runs that average rises 16 to 32.
