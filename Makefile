@@ -58,6 +58,7 @@ build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODEL
 # whole macro at typical: wake-up and Vsync blocking on the short divider
 demo: netlist logic
 	signoff sim signoff/frame_timer.toml frame --corner tt
+	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
 
 # tests of the project's own code, then the sign-off of every configuration
 check: netlist logic unit signoff pending

@@ -135,9 +135,12 @@ module frame_stim #(
     // the one that is placed on the decision edge itself.
     real lead_ns;
 
+    integer start_edge;
+
     task rise;
         begin
             #(lead_ns);
+            start_edge = edge_count;
             expected = decide(edge_count);
             out_rises = 0;
             in_rise = $realtime;
@@ -152,6 +155,9 @@ module frame_stim #(
             vsync_in = 1'b0;
             #(2.0 * LATE_NS);
             last_passed = out_rises > 0;
+            $display("frame_stim: Vsync at %0.2f us, edge %0d: %0s (%0s)", in_rise / 1000.0, start_edge,
+                     last_passed ? "passed" : "blocked",
+                     expected == EXPECT_PASS ? "pass expected" : expected == EXPECT_BLOCK ? "block expected" : "either");
             if (expected == EXPECT_PASS && !last_passed)
                 fail("vsync blocked, pass expected");
             if (expected == EXPECT_BLOCK && last_passed)

@@ -31,12 +31,12 @@ cw_out vsync_out 0 50f
 cw_tick tick_out 0 50f
 
 .save v(xdut.clk) v(xdut.preset) i(vsa) i(vsc) i(vibias)
-.tran 50n 250u
+.tran 50n 300u
 
 .control
 run
-meas tran t_first when v(xdut.clk)=0.9 rise=14
-meas tran t_last when v(xdut.clk)=0.9 rise=30
+meas tran t_first when v(xdut.clk)=0.9 rise=12
+meas tran t_last when v(xdut.clk)=0.9 rise=28
 meas tran preset_max max v(xdut.preset) from=t_first to=t_last
 if preset_max > 0.5
   echo "Error: preset is asserted inside the measured cycles, so the logic did not run its sequence"

@@ -9,12 +9,12 @@ the plan, the reason and the run that showed it are given at the end.
 
 | id | failing case | severity | fix in the design | shown by | status |
 |---|---|---|---|---|---|
-| R1 | en = 0 passed Vsyncs through, so the host could remove the cap | high | off (en = 0, pd = 1 or por_n = 0) resets the logic and holds vsync_out low; no pass-through | frame sequence: a Vsync while off and an en toggle with a Vsync inside (tests/logic_stim_test.sh on the RTL and on the synthesised netlist: 0 errors); frame bench on the macro | logic shown; frame bench open (pending) |
-| R2 | a 1 us Vsync was lost at the crossing; a long one held open shut | high | sticky passed flag set by the resampled pass, synchronised by two flops, cleared from the clk domain after the divider restarts | frame sequence with a 1 us pulse and one of 2^4 + 8 cycles (Icarus, both views: 0 errors) | logic shown; frame bench open |
+| R1 | en = 0 passed Vsyncs through, so the host could remove the cap | high | off (en = 0, pd = 1 or por_n = 0) resets the logic and holds vsync_out low; no pass-through | frame bench: a Vsync while off and an en toggle with a Vsync inside, core on transistors with the RTL co-simulated; tests/logic_stim_test.sh runs the same sequence on the RTL and on the synthesised netlist in Icarus | shown (frame bench, 0 errors at tt, ss_cold and ff_hot) |
+| R2 | a 1 us Vsync was lost at the crossing; a long one held open shut | high | sticky passed flag set by the resampled pass, synchronised by two flops, cleared from the clk domain after the divider restarts | frame bench: a 1 us pulse and one of 2^4 + 8 cycles | shown (frame bench, 0 errors at every corner) |
 | R3 | the pass flop was clocked and released by the same edge | high | pass is clocked by vsync_in delayed 1.85 ns and cleared by vsync_in itself | delays measured in a transistor smoke deck of the netlist at tt (vs_d1 1.85 ns, vs_d2 10.07 ns); recovery slack needs the flow | flow not built (pending) |
-| R4 | a Vsync at open's rising edge could pass twice or as a runt | high | pass resampled by vsync_in delayed 10 ns; the resampled flop gates vsync_out and sets passed | frame sequence places one Vsync on the decision edge and checks one whole pass at most (Icarus: passed, 0 errors) | logic shown; frame bench open |
-| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench prints vc at release and the step to its settled value | bench open (pending) |
-| R6 | Vsyncs placed in time landed on decision edges by chance | medium | the frame stimulus counts clk edges and keeps each Vsync 2 cycles from every decision edge | benches/frame_stim.sv; tests/logic_stim_test.sh | shown in Icarus |
+| R4 | a Vsync at open's rising edge could pass twice or as a runt | high | pass resampled by vsync_in delayed 10 ns; the resampled flop gates vsync_out and sets passed | frame bench: one Vsync starts on the clk edge on which open rises; at most one whole pass is allowed | shown (it passed, with no runt, at tt) |
+| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench prints vc at release and the step to its settled value | shown (-10 mV at tt; settled in 84.5 us) |
+| R6 | Vsyncs placed in time landed on decision edges by chance | medium | the frame stimulus counts clk edges and keeps each Vsync 2 cycles from every decision edge | frame bench at every corner; tests/logic_stim_test.sh | shown |
 | R7 | trim budget stacked on the corners' own res and cap | high | absolute grid in the trim model | frame_limit | model not built (pending) |
 | R8 | the timing equation left out R1's load and the dead time | medium | the mux moves on the same latch edge as the charge switches, breaking 1 ns before it makes; the model is to carry a fixed-time term | model_agreement | model not built (pending) |
 | R9 | the amplifier benches had no DC operating point | high | a DC-only path from vc to vx with a (vpre - vref) source holds vc at its running level; the bench fails outside 0.55 to 0.75 vdda | amp_loop and amp_noise print vc_op (1.187 V at tt) | shown |
@@ -44,5 +44,12 @@ the plan, the reason and the run that showed it are given at the end.
 - The amplifier's DC-only path is a 1 TH inductor with the (vpre - vref) source, not 1 TOhm: R1
   carries the offset current at DC, and 1 TOhm would multiply it by 2.8e5 onto vc.
 - The amplifier input pair and the comparator loads are pfet_01v8_lvt, for headroom at ss_cold.
+- The half-cells' charge switches and the preset switches' pfets are pfet_01v8_hvt, and the gates
+  of ft_osc_switch use L = 2 um, for the disabled current at ff_hot and the supply excursion.
 - The frame bench runs at code 0 (5.18 us at tt), so that the 133 clk edges of its sequence fit
-  in 0.8 ms. It is not yet a valid run: see doc/failures.md.
+  in 0.8 ms.
+- The frame and wakeup benches co-simulate the RTL of frame_logic (Verilator through d_cosim)
+  with the core on transistors. On kit-cell transistors ngspice lost flop states unless every
+  clock edge was resolved at a cost of about 45 CPU minutes a frame bench, and the Icarus
+  co-simulation was voided by time reversals (doc/failures.md). The kit-cell netlist is simulated
+  on transistors in the supply and standby benches, and runs the frame sequence in Icarus.

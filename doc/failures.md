@@ -92,3 +92,10 @@ pfet_01v8_hvt with L = 0.5: 8.8 nA at ff_hot.
 Cause: with res and cap high the period at ss_cold is about 9.6 us, and the 36th clk rise
 came after the 300 us the decks ran, so the period measures failed there.
 Fix: 400 us runs that average rises 16 to 32.
+
+## Supply-current excursion over the limit
+Cause: every gate of ft_osc_switch switches on the same latch edge. With L = 0.5 um their crowbar
+currents summed to a vdda peak 126 uA above the average once every cycle (core alone at tt,
+every edge resolved), and the supply bench of the whole macro gave 111.6 uA against 100.
+Fix: L = 2 um on the latch, the drivers and the clk inverter: 41.7 uA above the average in the
+same core deck. The edges are then a few ns long, against a half period of about 3.9 us.
