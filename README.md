@@ -39,13 +39,28 @@ materials give alpha a temperature coefficient that cancels most of the timing r
 
 ## Results
 
-Typical corner (tt, 1.8 V, 27 C), schematic with estimated wire loads. Every figure comes from a
-`signoff` bench run; the run is named beside it. The core is not drawn yet, so no figure is from
-an extracted layout.
+Typical corner (tt, 1.8 V, 27 C) unless a corner is named; schematic with estimated wire loads.
+Every figure comes from the `signoff` bench named beside it, run with `signoff sim` on this
+commit's design (the CI run repeats them all at every corner). The core is not drawn yet, so no
+figure is from an extracted layout. In the frame and wakeup benches the core is transistors and
+the frame logic is its RTL, co-simulated in Verilator; the logic's kit-cell netlist is simulated
+on transistors in the supply and standby benches.
 
 | quantity | value | limit | run |
 |---|---|---|---|
-RESULTS_TABLE
+| frame limit at the chosen code (model) | not built yet | 8.0 to 9.0 Hz | trim model (pending) |
+| period, code 32 | 7.833 us | | core_supply, tt |
+| period, code 0 | 5.142 us | | frame, tt |
+| code for the highest limit not above 8.6 Hz | 24 (8.52 Hz; code 23 gives 8.62 Hz) | window 19 to 25 | interpolated between the two periods above, with 2^14 + 3 cycles an interval |
+| enabled supply current, both supplies and ibias | 11.27 uA | at most 25 uA | supply, tt |
+| disabled analog current, en = 0 and pd = 1 | 0.16 nA (8.8 nA at ff_hot) | at most 300 nA | standby |
+| wake-up, from en to within 1% | 93.6 us (164.7 at ss_cold, 81.0 at ff_hot) | at most 500 us | wakeup |
+| vdda current excursion from its average, 10 Ohm feed | 41.6 uA | at most 100 uA | supply, tt |
+| period change, 1.7 and 1.9 V against 1.8 V | +0.001%, +0.050% (worst corner ss_cold: +0.91%) | within 1% | core_supply |
+| period change, -40 C and 100 C against 27 C | +0.98%, +0.50% (worst corner ss_cold: +1.87%) | within 2.5% (stretch 1.5%) | core_temp |
+| wrong Vsync decisions over wake-up and the frame sequence | 0 (also at ss_cold and ff_hot) | 0 | frame |
+| averaging loop phase margin, DC gain | 69.9 deg, 95.2 dB | at least 45 deg, 70 dB | amp_loop, tt |
+| averaging amplifier input noise at 100 Hz | 296 nV/rtHz | stretch: at most 1000 | amp_noise, tt |
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.
