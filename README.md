@@ -90,7 +90,7 @@ repeats every 2^N cycles undisturbed by passing Vsyncs.
 ## Using it
 
 Two commands set everything up on a fresh machine of this project's kind (Debian with the SKY130
-kit in `$PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog and `signoff` on the path):
+kit in `$PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog, Verilator and `signoff` on the path):
 
 ```
 make demo     # the whole macro at typical: wake-up and Vsync blocking, as decisions and periods
@@ -102,9 +102,11 @@ each corner and holds every figure to the specification. Its last line is the ve
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
 open items in `signoff/pending`.
 
-`make netlist` writes the leaf cells' SPICE from their xschem schematics, and `make logic`
-synthesises the frame logic with Yosys onto sky130_fd_sc_hd cells and writes it as a SPICE netlist
-of kit cells, which the whole-macro benches simulate.
+`make netlist` writes the leaf cells' SPICE from their xschem schematics. `make logic`
+synthesises the frame logic with Yosys onto sky130_fd_sc_hd cells and writes it as a SPICE
+netlist of kit cells, which the supply and standby benches simulate on transistors. It also
+builds the RTL, with the frame bench's Vsync source and checker, into d_cosim libraries with
+Verilator, which the frame and wakeup benches co-simulate with the transistor-level core.
 
 ## Repository
 
