@@ -40,8 +40,8 @@ materials give alpha a temperature coefficient that cancels most of the timing r
 ## Results
 
 Typical corner (tt, 1.8 V, 27 C) unless a corner is named; schematic with estimated wire loads.
-Every figure comes from the `signoff` bench named beside it, run with `signoff sim` on this
-commit's design (the CI run repeats them all at every corner). The core is not drawn yet, so no
+Every figure comes from the `signoff` bench named beside it, in the CI run (`make check` on a
+clean clone) of commit 4979cad on 2026-12-25; doc/signoff_results.md is that run's table. The core is not drawn yet, so no
 figure is from an extracted layout. In the frame and wakeup benches the core is transistors and
 the frame logic is its RTL, co-simulated in Verilator; the logic's kit-cell netlist is simulated
 on transistors in the supply and standby benches.
@@ -56,8 +56,9 @@ on transistors in the supply and standby benches.
 | disabled analog current, en = 0 and pd = 1 | 0.16 nA (8.8 nA at ff_hot) | at most 300 nA | standby |
 | wake-up, from en to within 1% | 93.6 us (164.7 at ss_cold, 81.0 at ff_hot) | at most 500 us | wakeup |
 | vdda current excursion from its average, 10 Ohm feed | 41.6 uA | at most 100 uA | supply, tt |
-| period change, 1.7 and 1.9 V against 1.8 V | +0.001%, +0.050% (worst corner ss_cold: +0.91%) | within 1% | core_supply |
-| period change, -40 C and 100 C against 27 C | +0.98%, +0.50% (worst corner ss_cold: +1.87%) | within 2.5% (stretch 1.5%) | core_temp |
+| period change, 1.7 and 1.9 V against 1.8 V | +0.050%, +0.001% (worst: +0.91% at ss_cold, 1.7 V) | within 1% | core_supply |
+| period change, -40 C and 100 C against 27 C | +0.98%, +0.50% (worst: +1.87% at ss_cold, -40 C) | within 2.5% (stretch 1.5%) | core_temp |
+| the same two under mismatch, 8 fixed-seed samples at tt | at most 0.10% and 1.09% | within 1% and 2.5% | core_supply, core_temp |
 | wrong Vsync decisions over wake-up and the frame sequence | 0 (also at ss_cold and ff_hot) | 0 | frame |
 | averaging loop phase margin, DC gain | 69.9 deg, 95.2 dB | at least 45 deg, 70 dB | amp_loop, tt |
 | averaging amplifier input noise at 100 Hz | 296 nV/rtHz | stretch: at most 1000 | amp_noise, tt |

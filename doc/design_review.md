@@ -13,13 +13,13 @@ the plan, the reason and the run that showed it are given at the end.
 | R2 | a 1 us Vsync was lost at the crossing; a long one held open shut | high | sticky passed flag set by the resampled pass, synchronised by two flops, cleared from the clk domain after the divider restarts | frame bench: a 1 us pulse and one of 2^4 + 8 cycles | shown (frame bench, 0 errors at every corner) |
 | R3 | the pass flop was clocked and released by the same edge | high | pass is clocked by vsync_in delayed 1.85 ns and cleared by vsync_in itself | delays measured in a transistor smoke deck of the netlist at tt (vs_d1 1.85 ns, vs_d2 10.07 ns); recovery slack needs the flow | flow not built (pending) |
 | R4 | a Vsync at open's rising edge could pass twice or as a runt | high | pass resampled by vsync_in delayed 10 ns; the resampled flop gates vsync_out and sets passed | frame bench: one Vsync starts on the clk edge on which open rises; at most one whole pass is allowed | shown (it passed, with no runt, at tt) |
-| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench prints vc at release and the step to its settled value | shown (-22 mV at tt; settled in 93.6 us) |
+| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench prints vc at release and the step to its settled value | shown (-22 mV at tt, +192 mV at ss_cold, where the vpre tap sits further from the settled vc; settled in 93.6 us at tt and 164.7 us at ss_cold) |
 | R6 | Vsyncs placed in time landed on decision edges by chance | medium | the frame stimulus counts clk edges and keeps each Vsync 2 cycles from every decision edge | frame bench at every corner; tests/logic_stim_test.sh | shown |
 | R7 | trim budget stacked on the corners' own res and cap | high | absolute grid in the trim model | frame_limit | model not built (pending) |
 | R8 | the timing equation left out R1's load and the dead time | medium | the mux moves on the same latch edge as the charge switches, breaking 1 ns before it makes; the model is to carry a fixed-time term | model_agreement | model not built (pending) |
 | R9 | the amplifier benches had no DC operating point | high | a DC-only path from vc to vx with a (vpre - vref) source holds vc at its running level; the bench fails outside 0.55 to 0.75 vdda | amp_loop and amp_noise print vc_op (1.187 V at tt) | shown |
 | R10 | a long-L header in the divider moved alpha with supply | high | nfet_01v8 footer W/L 10/0.5, 213 Ohm at tt and 305 Ohm at worst | core_supply at every corner | shown (worst +0.91% at ss_cold) |
-| R11 | CI could not fit its time | medium | run lengths by cycle count, reltol 1e-4 only in the core decks, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | see the CI log |
+| R11 | CI could not fit its time | medium | run lengths by cycle count, reltol 1e-4 only in the core decks, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | open: 110.3 CPU-minutes in the CI run of 2026-12-25 (listed as ci_time) |
 
 ## Cases of the second reading
 
