@@ -1,4 +1,4 @@
-// Delay model of the kit clock buffer for Icarus: 0.2 ns, as in the kit netlist at tt
+// Delay model of the kit clock buffer for simulation in Verilog: 0.2 ns, an estimate
 `timescale 1ns/1ps
 
 module sky130_fd_sc_hd__clkbuf_4 (
