@@ -39,21 +39,23 @@ build/logic/frame_logic.spice: build/logic/frame_logic.v scripts/logic_spice.py
 # The RTL with the Vsync source and checker, and the RTL alone, as d_cosim libraries for the
 # whole-macro benches. Verilator is used because Icarus cannot step back when ngspice rejects a
 # time step, and reports each such case as an error. vlnggen names its output after the first
-# .v file, so each library is built in a folder of its own and renamed.
+# .v file (here the clock buffer model), so each library is built in a folder of its own and renamed.
 VLNGGEN := ngspice -- vlnggen --timing -Wno-fatal -Wno-lint -Wno-style
 CELL_MODELS := benches/clkbuf4_model.v benches/dlygate4sd3_model.v
 
+# $(call verilate,TOP) builds the prerequisites into the target with top module TOP.
+define verilate
+	rm -rf $@.obj && mkdir -p $@.obj
+	cd $@.obj && $(VLNGGEN) --top-module $(1) $(abspath $^) < /dev/null > build.log 2>&1
+	@test -f $@.obj/clkbuf4_model.so || { tail -30 $@.obj/build.log; exit 1; }
+	mv $@.obj/clkbuf4_model.so $@
+endef
+
 build/logic/frame_rtl.so: benches/frame_cosim.sv benches/frame_stim.sv rtl/frame_logic.sv $(CELL_MODELS)
-	rm -rf build/logic/vl_frame && mkdir -p build/logic/vl_frame
-	cd build/logic/vl_frame && $(VLNGGEN) --top-module frame_cosim $(abspath $^) < /dev/null > build.log 2>&1
-	@test -f build/logic/vl_frame/clkbuf4_model.so || { tail -30 build/logic/vl_frame/build.log; exit 1; }
-	mv build/logic/vl_frame/clkbuf4_model.so $@
+	$(call verilate,frame_cosim)
 
 build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
-	rm -rf build/logic/vl_logic && mkdir -p build/logic/vl_logic
-	cd build/logic/vl_logic && $(VLNGGEN) --top-module logic_cosim $(abspath $^) < /dev/null > build.log 2>&1
-	@test -f build/logic/vl_logic/clkbuf4_model.so || { tail -30 build/logic/vl_logic/build.log; exit 1; }
-	mv build/logic/vl_logic/clkbuf4_model.so $@
+	$(call verilate,logic_cosim)
 
 # whole macro at typical: wake-up and Vsync blocking on the short divider
 demo: netlist logic

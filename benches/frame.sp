@@ -16,13 +16,7 @@ abridge_clk [clk] [clk_d] clk_bridge
 alogic [clk_d] [err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
 .model frame_cosim d_cosim simulation="$ROOT/build/logic/frame_rtl.so"
 
-* logic outputs as kit-cell drivers: vccd swing, 0.2 ns edges, 1 kOhm
-abridge_out [en_a_d preset_d] [en_a_src preset_src] out_bridge
-.model out_bridge dac_bridge out_low=0 out_high={vccd} t_rise=0.2n t_fall=0.2n
-ren en_a_src en_a 1k
-rpr preset_src preset 1k
-cw_en en_a 0 20f
-cw_pr preset 0 20f
+.include logic_drivers.inc
 
 * code 0, the fastest clock
 vt0 t0 0 0

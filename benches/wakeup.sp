@@ -21,13 +21,7 @@ abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_
 alogic [vs_d ts_d por_d pd_d en_d clk_d] [preset_d en_a_d tick_d vsync_out_d] logic_cosim
 .model logic_cosim d_cosim simulation="$ROOT/build/logic/logic_rtl.so"
 
-* logic outputs as kit-cell drivers: vccd swing, 0.2 ns edges, 1 kOhm
-abridge_out [en_a_d preset_d] [en_a_src preset_src] out_bridge
-.model out_bridge dac_bridge out_low=0 out_high={vccd} t_rise=0.2n t_fall=0.2n
-ren en_a_src en_a 1k
-rpr preset_src preset 1k
-cw_en en_a 0 20f
-cw_pr preset 0 20f
+.include logic_drivers.inc
 
 * code 32
 vt0 t0 0 0
