@@ -13,7 +13,7 @@ T {upper top string, 34 of 60 top segments
 res_generic_po, tc1 +0.892e-3/K
 1 um wide to halve the etch shift} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=R1[1:34] W=1 L=117.3 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdda,top[1:33]}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=head,top[1:33]}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=top[1:33],vpre}
 T {lower top string, 26 segments
 vpre at 0.66 vdda, the settled vc} 60 240 0 0 0.2 0.2 {}
@@ -26,14 +26,24 @@ so its tc is about 0.30e-3/K and alpha falls
 0.35e-3/K against the timing resistor} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R3[1:140] L=0.75 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l5 lab=vref,bottom[1:139]}
-C {lab_pin.sym} 0 630 0 0 {name=l6 lab=bottom[1:139],foot}
+C {lab_pin.sym} 0 630 0 0 {name=l6 lab=bottom[1:139],vssa}
 C {lab_pin.sym} -20 600 0 0 {name=l7 lab=vssa}
-T {footer, Ron about 0.25 kOhm
-a header here would move alpha with supply.
-Off, no current flows, so vref and vpre
-sit at vdda through the top resistor} 360 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M1 L=0.5 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l8 lab=foot}
-C {lab_pin.sym} 280 600 0 0 {name=l9 lab=en_a}
-C {lab_pin.sym} 320 630 0 0 {name=l10 lab=vssa}
-C {lab_pin.sym} 320 600 0 0 {name=l11 lab=vssa}
+T {header, Ron about 0.3 kOhm at ss_cold
+off, the divider sits at vssa, so every switch
+on vref, vpre, vx and vc has no voltage across it} 360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M1 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l8 lab=vdda}
+C {lab_pin.sym} 280 -200 0 0 {name=l9 lab=en_n}
+C {lab_pin.sym} 320 -170 0 0 {name=l10 lab=head}
+C {lab_pin.sym} 320 -200 0 0 {name=l11 lab=vdda}
+T {en_n = not en_a} 360 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -50 0 0 {name=M2 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -80 0 0 {name=l12 lab=vdda}
+C {lab_pin.sym} 280 -50 0 0 {name=l13 lab=en_a}
+C {lab_pin.sym} 320 -20 0 0 {name=l14 lab=en_n}
+C {lab_pin.sym} 320 -50 0 0 {name=l15 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 20 0 0 {name=l16 lab=en_n}
+C {lab_pin.sym} 280 50 0 0 {name=l17 lab=en_a}
+C {lab_pin.sym} 320 80 0 0 {name=l18 lab=vssa}
+C {lab_pin.sym} 320 50 0 0 {name=l19 lab=vssa}
