@@ -312,44 +312,44 @@ C {lab_pin.sym} 620 1470 0 0 {name=l221 lab=mb}
 C {lab_pin.sym} 580 1500 0 0 {name=l222 lab=mb_n}
 C {lab_pin.sym} 620 1530 0 0 {name=l223 lab=vssa}
 C {lab_pin.sym} 620 1500 0 0 {name=l224 lab=vssa}
-T {vosc mux: minimum gates keep the charge that vosc dumps into a fresh cell near 2 mV} 900 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MN29 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vosc mux: lvt, W 4 and 10 um, at most 1.8 kOhm (0.05% of R1) over 0 V to vc at ss, -40 C, 1.7 V; nfet L = 0.25 holds its leakage at 100 C to 0.2 nA} 900 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MN29 L=0.25 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 220 0 0 {name=l225 lab=ra}
 C {lab_pin.sym} 880 250 0 0 {name=l226 lab=ma}
 C {lab_pin.sym} 920 280 0 0 {name=l227 lab=vosc}
 C {lab_pin.sym} 920 250 0 0 {name=l228 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 250 0 0 {name=MP29 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 250 0 0 {name=MP29 L=0.35 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 220 0 0 {name=l229 lab=ra}
 C {lab_pin.sym} 1070 280 0 0 {name=l230 lab=vosc}
 C {lab_pin.sym} 1030 250 0 0 {name=l231 lab=ma_n}
 C {lab_pin.sym} 1070 250 0 0 {name=l232 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MN30 L=0.25 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l233 lab=rb}
 C {lab_pin.sym} 880 400 0 0 {name=l234 lab=mb}
 C {lab_pin.sym} 920 430 0 0 {name=l235 lab=vosc}
 C {lab_pin.sym} 920 400 0 0 {name=l236 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 400 0 0 {name=MP30 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 400 0 0 {name=MP30 L=0.35 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 370 0 0 {name=l237 lab=rb}
 C {lab_pin.sym} 1070 430 0 0 {name=l238 lab=vosc}
 C {lab_pin.sym} 1030 400 0 0 {name=l239 lab=mb_n}
 C {lab_pin.sym} 1070 400 0 0 {name=l240 lab=vdda}
-T {preset switches: vx to vref and vc to vpre. Off, vref and vpre sit at vdda, so the pfets are hvt with L = 0.5 to hold their leakage} 900 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MN31 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {preset switches: vx to vref and vc to vpre, lvt so that neither has a dead zone at ss_cold. Off, the divider sits at vssa like vx and vc, so nothing leaks across them} 900 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=MN31 L=0.25 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l241 lab=vx}
 C {lab_pin.sym} 880 600 0 0 {name=l242 lab=pe}
 C {lab_pin.sym} 920 630 0 0 {name=l243 lab=vref}
 C {lab_pin.sym} 920 600 0 0 {name=l244 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 600 0 0 {name=MP31 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 600 0 0 {name=MP31 L=0.35 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 570 0 0 {name=l245 lab=vx}
 C {lab_pin.sym} 1070 630 0 0 {name=l246 lab=vref}
 C {lab_pin.sym} 1030 600 0 0 {name=l247 lab=pe_n}
 C {lab_pin.sym} 1070 600 0 0 {name=l248 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MN32 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 750 0 0 {name=MN32 L=0.25 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 720 0 0 {name=l249 lab=vc}
 C {lab_pin.sym} 880 750 0 0 {name=l250 lab=pe}
 C {lab_pin.sym} 920 780 0 0 {name=l251 lab=vpre}
 C {lab_pin.sym} 920 750 0 0 {name=l252 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 750 0 0 {name=MP32 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 750 0 0 {name=MP32 L=0.35 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 720 0 0 {name=l253 lab=vc}
 C {lab_pin.sym} 1070 780 0 0 {name=l254 lab=vpre}
 C {lab_pin.sym} 1030 750 0 0 {name=l255 lab=pe_n}
