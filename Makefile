@@ -8,7 +8,7 @@ CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
-.PHONY: all netlist logic demo check unit signoff pending clean
+.PHONY: all netlist logic demo check unit signoff pending crossings clean
 
 all: netlist logic
 
@@ -79,6 +79,23 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+
+# The crossings of the specification's ranges that CI's three corners leave out (outside CI):
+# each block's shortest bench at each case of crossings/crossings.toml, record in doc/crossings.md.
+CROSS_JOBS ?= 4
+CROSS_RANGE := ss_cold_1v9 ff_hot_1v7 ss_rc_low ff_rc_high
+CROSS_SUPPLY := ss_cold_vccd_low ss_cold_vccd_high ff_hot_vccd_low ff_hot_vccd_high
+CROSS_RUNS := $(foreach c,$(CROSS_RANGE),mux_drop:$(c) amp_loop:$(c)) \
+  $(foreach c,$(CROSS_RANGE) $(CROSS_SUPPLY),wakeup:$(c) standby:$(c) frame:$(c))
+
+crossings: netlist logic
+	rm -rf build/crossings && mkdir -p build/crossings
+	printf '%s\n' $(CROSS_RUNS) | xargs -P $(CROSS_JOBS) -I{} sh -c \
+	  'b=$${1%%:*}; c=$${1#*:}; d=build/crossings/$$b.$$c; mkdir -p $$d; \
+	   signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 --out $$d/sim > $$d/out.txt 2>&1; \
+	   echo $$? > $$d/rc' _ {}
+	python3 scripts/crossings_doc.py build/crossings $(CROSS_RUNS) > doc/crossings.md
+	@grep -A30 '^## Runs that failed' doc/crossings.md
 
 clean:
 	rm -rf build/xschem build/logic build/signoff
