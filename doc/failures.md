@@ -99,3 +99,36 @@ currents summed to a vdda peak 126 uA above the average once every cycle (core a
 every edge resolved), and the supply bench of the whole macro gave 111.6 uA against 100.
 Fix: L = 2 um on the latch, the drivers and the clk inverter: 41.7 uA above the average in the
 same core deck. The edges are then a few ns long, against a half period of about 3.9 us.
+
+## Core benches read the period before the averaging loop settled
+Cause: core_supply and core_temp averaged clk rises 16 to 32 after a 60 us preset. At ss_cold
+that window sat 0.9 to 1.4% below the settled period (the wakeup waveform settles to 0.01% only
+after rise 35), so CI printed +0.91% and +1.87% where the settled loop gave +1.84% (supply, limit
+1%) and +3.42% (temperature, limit 2.5%): review finding D1, read with rises 48 to 64.
+Fix: the core decks stop at each clk rise and read the period only once two successive 16-period
+means agree within 0.02%; a deck with no such pair within its cycle budget prints an error.
+
+## vosc mux dead zone at slow, cold, low supply
+Cause: the mux that puts the charging half-cell's ramp on R1 was an nfet 0.42/0.15 beside a pfet
+0.84/0.15 of standard Vt. At ss, -40 C, 1.7 V, with the ramp between 0.8 and 1.0 V neither was
+well on: 38 to 79 mV across the mux, about 0.7 MOhm in series with R1, so the averaged quantity
+moved with supply and temperature (D2), the cause of the misses above.
+Fix: nfet_01v8_lvt W/L 4/0.25 with pfet_01v8_lvt 10/0.35 (ft_osc_switch MN29, MP29, MN30,
+MP30). The mux_drop deck, a new own row of at most 1 mV, gave 0.109 mV at tt, 0.151 mV at
+ss_cold and 0.115 mV at ff_hot (signoff sim signoff/frame_timer.toml mux_drop, each corner, on
+commit 792e013) and 0.111 mV at ss, -40 C, 1.9 V (make crossings' first mux_drop run).
+
+## Preset switch in the same dead zone
+Cause: the switch from vpre to vc (about 1.1 V) was a standard nfet with a pfet_01v8_hvt of
+L = 0.5, kept high-Vt for the off-state current. At ss_cold it left vc at 0.92 of its target by
+release, a 192 mV step, and wake-up took 165 us against 81 to 94 us elsewhere (D3). The plan's
+review had put this on the vpre tap (R5); the tap was within 7 mV of the settled vc.
+Fix: lvt preset switches (nfet 1/0.25, pfet 2/0.35). The off-state current is kept under budget
+by the divider instead: see the next note.
+
+## Off-state leakage through lvt preset switches
+Cause: with the divider gated at its foot by an nfet, vref and vpre rose to vdda when off, while
+vx and vc were clamped low, so the new lvt preset switches stood across the whole supply.
+Fix: the divider is gated at its head by a pfet_01v8 W/L 40/0.35 (four fingers, about the same
+on-resistance as the old footer) and its taps sit at vssa when off, with no voltage across the
+preset switches (ft_vref_div, commit 65c24ce).
