@@ -129,6 +129,6 @@ by the divider instead: see the next note.
 ## Off-state leakage through lvt preset switches
 Cause: with the divider gated at its foot by an nfet, vref and vpre rose to vdda when off, while
 vx and vc were clamped low, so the new lvt preset switches stood across the whole supply.
-Fix: the divider is gated at its head by a pfet_01v8 W/L 40/0.35 (four fingers, about the same
-on-resistance as the old footer) and its taps sit at vssa when off, with no voltage across the
+Fix: the divider is gated at its head by a pfet_01v8 W/L 40/0.35 in four fingers,
+and its taps sit at vssa when off, with no voltage across the
 preset switches (ft_vref_div, commit 65c24ce).
