@@ -62,6 +62,12 @@ demo: netlist logic
 	signoff sim signoff/frame_timer.toml frame --corner tt
 	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
 
+# settled core periods at the two extremes of the trim range, two ngspice runs at a time
+.PHONY: trim-extremes
+trim-extremes: netlist
+	python3 scripts/trim_extremes.py --self-test
+	python3 scripts/trim_extremes.py --out build/trim_extremes --report doc/trim_extremes.md
+
 # tests of the project's own code, then the sign-off of every configuration
 check: netlist logic unit signoff pending
 
