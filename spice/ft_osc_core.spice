@@ -18,7 +18,7 @@ xcmpb vdda vssa rb vc ib_cb en_a cmp_b ft_comparator
 * latch, drivers, mux and preset
 xsw vdda vssa en_a preset cmp_a cmp_b ra rb vosc vx vc vref vpre chg_a_n rst_a chg_b_n rst_b clk ft_osc_switch
 
-* R1 = 5 R: forty segments equal to the timing resistor's, so the load on the ramp is ratiometric
+* R1 = 5 R: sixty segments equal to the timing resistor's, so the load on the ramp is ratiometric
 xr1_1 vosc r1_1 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_2 r1_1 r1_2 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_3 r1_2 r1_3 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
@@ -58,13 +58,33 @@ xr1_36 r1_35 r1_36 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_37 r1_36 r1_37 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_38 r1_37 r1_38 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_39 r1_38 r1_39 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
-xr1_40 r1_39 vx vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_40 r1_39 r1_40 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_41 r1_40 r1_41 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_42 r1_41 r1_42 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_43 r1_42 r1_43 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_44 r1_43 r1_44 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_45 r1_44 r1_45 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_46 r1_45 r1_46 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_47 r1_46 r1_47 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_48 r1_47 r1_48 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_49 r1_48 r1_49 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_50 r1_49 r1_50 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_51 r1_50 r1_51 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_52 r1_51 r1_52 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_53 r1_52 r1_53 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_54 r1_53 r1_54 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_55 r1_54 r1_55 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_56 r1_55 r1_56 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_57 r1_56 r1_57 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_58 r1_57 r1_58 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_59 r1_58 r1_59 vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_60 r1_59 vx vssa sky130_fd_pr__res_high_po w=0.35 l=88.1
 
-* C1 = 6.0 pF, bottom plate on the low-impedance amplifier output
-xc1_1 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_2 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_3 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_4 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* C1 = 4.0 pF, bottom plate on the low-impedance amplifier output; R1*C1 stays at 21 us
+xc1_1 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_2 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_3 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_4 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * wire-load stand-ins: vc runs to both comparators and the preset switch
 cw_vc vc vssa 30f

@@ -22,11 +22,12 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=chg_n}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=rtop}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdda}
-T {timing R: 8 x 88.1 um of w 0.35, 710 kOhm with heads; RC 3.23 us at code 22} 240 -320 0 0 0.2 0.2 {}
-T {eight straight segments so the layout is a meander of equal bars} 240 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=XR[1:8] W=0.35 L=88.1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=rtop,rs[1:7]}
-C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=rs[1:7],out}
+T {timing R: 12 x 88.1 um of w 0.35, 1.063 MOhm with heads; raised with the fixed array cut
+so that the nominal part still lands near code 22 of a wider span} 240 -320 0 0 0.2 0.2 {}
+T {twelve straight segments so the layout is a meander of equal bars} 240 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=XR[1:12] W=0.35 L=88.1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=rtop,rs[1:11]}
+C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=rs[1:11],out}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=vssa}
 T {reset: long L keeps the discharge peak under 50 uA} 440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MRST L=2 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -34,8 +35,9 @@ C {lab_pin.sym} 420 -130 0 0 {name=l8 lab=out}
 C {lab_pin.sym} 380 -100 0 0 {name=l9 lab=rst}
 C {lab_pin.sym} 420 -70 0 0 {name=l10 lab=vssa}
 C {lab_pin.sym} 420 -100 0 0 {name=l11 lab=vssa}
-T {fixed array: 58 units of 55 fF (5.09 um square), 3.19 pF} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:58] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
+T {fixed array: 32 units of 55 fF (5.09 um square), 1.76 pF; C(63)/C(0) about 2.9,
+enough for the MIM and poly corners with the resistor grid} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:32] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l12 lab=out}
 C {lab_pin.sym} 0 130 0 0 {name=l13 lab=vssa}
 T {trim array: binary units, each bottom plate switched to vssa} 40 200 0 0 0.2 0.2 {}
