@@ -31,9 +31,9 @@ C {sky130_fd_pr/res_generic_po.sym} 0 300 0 0 {name=R2[1:10] W=1 L=117.3 model=r
 C {lab_pin.sym} 0 270 0 0 {name=l3 lab=low0,lower[1:9]}
 C {lab_pin.sym} 0 330 0 0 {name=l4 lab=lower[1:9],vref}
 T {bottom string, 163 res_high_po at the minimum length 0.5 um:
-heads (no tc) are 49% of it, so alpha falls with temperature
-and with the corner's heads and res_generic_po together,
-cancelling most of the timing resistor's tc} 60 540 0 0 0.2 0.2 {}
+heads (no tc) are 49% of it against the top's res_generic_po, so alpha
+falls with temperature, cancelling most of the timing resistor's tc,
+and hardly moves when a corner moves heads and res_generic_po together} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R3[1:163] L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l5 lab=vref,bottom[1:162]}
 C {lab_pin.sym} 0 630 0 0 {name=l6 lab=bottom[1:162],vssa}
