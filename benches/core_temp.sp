@@ -1,18 +1,13 @@
-* core_temp: oscillator core period at 27, -40 and 100 C, code 32
+* core_temp: settled oscillator core period at 27, -40 and 100 C, code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 .param vdd=1.8
 
 vsup vdda 0 {vdd}
 vss vssa 0 0
 .include bias_source.inc
-
-* logic outputs: en_a at 1 us, preset released after about eight cycles
-ben en_src 0 v = v(vdda)*pwl(time, 0, 0, 1u, 0, 1.005u, 1, 1, 1)
-ren en_src en_a 2k
-bpr pr_src 0 v = v(vdda)*pwl(time, 0, 1, 60u, 1, 60.005u, 0, 1, 0)
-rpr pr_src preset 2k
+.include core_sequence.inc
 
 * code 32
 vt0 t0 0 0
@@ -26,37 +21,44 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(clk) v(xcore.vc)
-.tran 50n 400u
+* Each point stops once settled (settle.inc); tstop only ends a clock that has stopped, and is
+* the rise budget at the slowest period, about 10 us at ss_cold.
+.tran 50n 1.3m
 
 .control
-option temp=27
-run
-meas tran t_a27 when v(clk)=0.9 rise=16
-meas tran t_b27 when v(clk)=0.9 rise=32
-meas tran vc27 avg v(xcore.vc) from=t_a27 to=t_b27
-set p27 = $&t_b27
-set q27 = $&t_a27
-option temp=-40
-run
-meas tran t_acold when v(clk)=0.9 rise=16
-meas tran t_bcold when v(clk)=0.9 rise=32
-set pcold = $&t_bcold
-set qcold = $&t_acold
-option temp=100
-run
-meas tran t_ahot when v(clk)=0.9 rise=16
-meas tran t_bhot when v(clk)=0.9 rise=32
-set phot = $&t_bhot
-set qhot = $&t_ahot
-let period_27 = ($p27 - $q27)/16
-let period_cold = ($pcold - $qcold)/16
-let period_hot = ($phot - $qhot)/16
-let period_us = period_27*1e6
-let drift_pct = 100*(period_cold/period_27 - 1)
-print period_us
-print drift_pct
-let drift_pct = 100*(period_hot/period_27 - 1)
-print drift_pct
+let rise_budget = 120
+let preset_rises = 3
+let run_end = 1.3m
+let period = vector(3)
+let vc_settled = vector(3)
+let settled_points = 0
+let index = 0
+foreach point 27 -40 100
+  option temp=$point
+.include settle.inc
+  let period[index] = settled_period
+  let vc_settled[index] = settled_vc
+  let settled_points = settled_points + agreed
+  let index = index + 1
+end
+
+if settled_points < 3
+  echo "Error: a temperature point did not settle, so no drift is read"
+else
+  let period_us = 1e6*period[0]
+  let vc_v = vc_settled[0]
+  print period_us vc_v
+  let period_us = 1e6*period[1]
+  let vc_v = vc_settled[1]
+  print period_us vc_v
+  let period_us = 1e6*period[2]
+  let vc_v = vc_settled[2]
+  print period_us vc_v
+  let drift_pct = 100*(period[1]/period[0] - 1)
+  print drift_pct
+  let drift_pct = 100*(period[2]/period[0] - 1)
+  print drift_pct
+end
 rusage time
 .endc
 .end
