@@ -28,6 +28,7 @@ cw_clk clk 0 3f
 .control
 let rise_budget = 120
 let preset_rises = 3
+let settle_tolerance = 2e-4
 let run_end = 1.3m
 let period = vector(3)
 let vc_settled = vector(3)

@@ -1,17 +1,21 @@
 * Settle check of the core decks, included once for each operating point ($point). One
-* transient, stopped at each clk rise. Preset is released on rise preset_rises; the product
-* holds it for eight, but the preset switches bring vc to vpre within the first, and this
-* check, not the preset, decides when a period is read. From the release on, each rise
-* compares the mean period of the last 16 periods with that of the 16 before them; the point is
-* settled once they agree within 0.02%, and the later 16 give its period and vc. A point with no
-* such pair within rise_budget rises is an error, and so is a clock that stops.
+* transient, stopped at each clk rise. With preset_rises above 0 the deck's own sequence
+* releases preset on that rise: the product holds it for eight, but the preset switches bring vc
+* to vpre within the first, and this check, not the preset, decides when a period is read. With
+* preset_rises 0 the logic releases it, seen at a rise as preset below 0.5 V. From the release
+* on, each rise compares the mean period of the last 16 periods with that of the 16 before
+* them; the point is settled once they agree within settle_tolerance, and the later 16 give its
+* period and vc. A point with no such pair within rise_budget rises is an error, and so is a
+* clock that stops.
   let rise_times = vector(rise_budget)
   let rise_count = 0
   let release_rise = -1
   let agreed = 0
   let settled_period = 0
   let settled_vc = 0
-  alter @vpreset_level[pwl] = [ 0 1 1 1 ]
+  if preset_rises > 0
+    alter @vpreset_level[pwl] = [ 0 1 1 1 ]
+  end
   delete all
   stop when time > 0.5u
   run
@@ -37,11 +41,19 @@
       end
     end
     let rise_times[rise_count] = rise_time
-    if rise_count = preset_rises - 1
-      let release_start = now + 10n
-      let release_end = now + 15n
-      alter @vpreset_level[pwl] = [ 0 1 $&release_start 1 $&release_end 0 ]
-      let release_rise = rise_count
+    if preset_rises > 0
+      if rise_count = preset_rises - 1
+        let release_start = now + 10n
+        let release_end = now + 15n
+        alter @vpreset_level[pwl] = [ 0 1 $&release_start 1 $&release_end 0 ]
+        let release_rise = rise_count
+      end
+    else
+      if release_rise < 0
+        if v(preset)[points - 1] < 0.5
+          let release_rise = rise_count
+        end
+      end
     end
 
     * two runs of 16 periods, both after the release
@@ -51,7 +63,7 @@
         let middle = rise_count - 16
         let mean_early = (rise_times[middle] - rise_times[oldest])/16
         let mean_late = (rise_times[rise_count] - rise_times[middle])/16
-        if abs(mean_late/mean_early - 1) <= 2e-4
+        if abs(mean_late/mean_early - 1) <= settle_tolerance
           let window_start = rise_times[middle]
           let window_end = rise_times[rise_count]
           let vc_window = -1
@@ -71,7 +83,7 @@
     end
     let rise_count = rise_count + 1
     if rise_count >= rise_budget
-      echo "Error: the period at $point did not settle to 0.02% within $&rise_budget clk rises"
+      echo "Error: the period at $point did not settle within $&rise_budget clk rises"
       break
     end
   end

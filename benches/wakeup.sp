@@ -39,12 +39,112 @@ cw_clk clk 0 3f
 
 .control
 run
-meas tran t_release when v(preset)=0.9 fall=1
-meas tran vc_release find v(xcore.vc) at=t_release
-meas tran t_late when v(clk)=0.9 rise=40
-meas tran vc_settled avg v(xcore.vc) from=t_late to=450u
-let vc_step_mv = 1000*(vc_settled - vc_release)
-print vc_step_mv
+let half_vccd = 0.5*vccd
+let half_vdd = 0.5*vdd
+
+* clk rises and vc at each, so that vc is read at one phase of its ripple
+let rise_limit = 100
+let rise_at = vector(rise_limit)
+let vc_at = vector(rise_limit)
+let rises = 0
+let k = 1
+while k <= rise_limit
+  let t_rise = -1
+  meas tran t_rise when v(clk)=$&half_vdd rise=$&k
+  if t_rise <= 0
+    break
+  end
+  meas tran vc_rise find v(xcore.vc) at=$&t_rise
+  let rise_at[k - 1] = t_rise
+  let vc_at[k - 1] = vc_rise
+  let rises = k
+  let k = k + 1
+end
+
+* release: preset falls just after a clk rise, the release rise
+let t_release = -1
+meas tran t_release when v(preset)=$&half_vccd fall=1
+let release_index = -1
+let k = 0
+while k < rises
+  if rise_at[k] < t_release
+    let release_index = k
+  end
+  let k = k + 1
+end
+
+* settled vc at the rise phase: mean of the last 16 rises, its halves within 0.1 mV
+let failed = 0
+if t_release <= 0
+  echo "Error: preset was never released"
+  let failed = 1
+end
+if release_index < 0
+  echo "Error: no clk rise before the preset release"
+  let failed = 1
+end
+if rises - release_index < 40
+  echo "Error: fewer than 40 clk rises after the preset release"
+  let failed = 1
+end
+if failed = 0
+  let vc_late = 0
+  let vc_early = 0
+  let k = rises - 16
+  while k < rises - 8
+    let vc_early = vc_early + vc_at[k]/8
+    let vc_late = vc_late + vc_at[k + 8]/8
+    let k = k + 1
+  end
+  let vc_settled = 0.5*(vc_early + vc_late)
+  let vc_drift_mv = 1000*(vc_late - vc_early)
+  if abs(vc_drift_mv) > 0.1
+    echo "Error: vc still moves by $&vc_drift_mv mV over the last 16 rises"
+    let failed = 1
+  end
+end
+
+* step at the release rise, and the loop's response to it: overshoot against the step, and
+* decay per cycle from the first rise after release to the last one still above the floor
+if failed = 0
+  let error_mv = 1000*(vc_at - vc_settled)
+  let step_mv = error_mv[release_index]
+  let step_sign = 1
+  if step_mv < 0
+    let step_sign = -1
+  end
+  let floor_mv = 0.02*abs(step_mv)
+  if floor_mv < 0.2
+    let floor_mv = 0.2
+  end
+  let first = release_index + 1
+  let last = first
+  let overshoot_mv = 0
+  let k = first
+  while k < rises
+    if abs(error_mv[k]) >= floor_mv
+      let last = k
+    end
+    if -step_sign*error_mv[k] > overshoot_mv
+      let overshoot_mv = -step_sign*error_mv[k]
+    end
+    let k = k + 1
+  end
+  if last - first < 2
+    echo "Error: the step at release, $&step_mv mV, is too small to read the loop's decay"
+  else
+    let vc_step_mv = step_mv
+    let vc_release_v = vc_at[release_index]
+    let vc_settled_v = vc_settled
+    let overshoot_pct = 100*overshoot_mv/abs(step_mv)
+    let decay_per_cycle = exp(ln(abs(error_mv[last])/abs(error_mv[first]))/(last - first))
+    let decay_cycles = last - first
+    print vc_release_v vc_settled_v
+    print vc_step_mv
+    print overshoot_pct
+    print decay_per_cycle decay_cycles
+  end
+end
 wrdata clk.txt v(clk)
 rusage time
 .endc
