@@ -9,14 +9,17 @@ vss vssa 0 0
 .include bias_source.inc
 
 * Frame logic as RTL in Verilator, with the Vsync source and checker, which counts
-* clk edges and places each Vsync from them; it prints errors and the clk period, and reports a
-* sequence still open at 795 us with its open checks as errors. d_cosim lists vector bits MSB first.
+* clk edges and places each Vsync from them; it prints errors and the clk period, reports a
+* sequence still open 25% past its 133 edges with its open checks as errors, and raises
+* finished at its end. d_cosim lists vector bits MSB first.
 abridge_clk [clk] [clk_d] clk_bridge
 .model clk_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-alogic [clk_d] [err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
+alogic [clk_d] [finished_d err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
 .model frame_cosim d_cosim simulation="$ROOT/build/logic/frame_rtl.so"
 
 .include logic_drivers.inc
+abridge_done [finished_d] [finished] done_bridge
+.model done_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 * code 0, the fastest clock
 vt0 t0 0 0
@@ -29,11 +32,18 @@ vt5 t5 0 0
 xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
-.save v(clk) v(en_a) v(preset)
-.tran 50n 800u
+.save v(clk) v(en_a) v(preset) v(finished)
+* The run stops when the sequence has finished. tstop is the slowest case, ss_cold, with 25%
+* margin: 133 edges of its 6.2 us period at code 0 (R at +20% would take 990 us).
+.tran 50n 1.05m
 
 .control
+stop when v(finished) > 0.5
 run
+let points = length(time)
+if v(finished)[points - 1] < 0.5
+  echo "Error: the frame sequence did not finish within the run"
+end
 rusage time
 .endc
 .end

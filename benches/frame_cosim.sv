@@ -4,10 +4,10 @@
 
 module frame_cosim (
     input  wire [0:0]  sense,
-    output wire [11:0] drive
+    output wire [12:0] drive
 );
 
-    wire [9:0] stim_drive;
+    wire [10:0] stim_drive;
     wire vsync_out, en_a, preset;
 
     frame_stim stim (
@@ -28,7 +28,7 @@ module frame_cosim (
         .preset(preset)
     );
 
-    // errors, vsync_out, vsync_in, preset, en_a
-    assign drive = {stim_drive[9:2], vsync_out, stim_drive[0], preset, en_a};
+    // finished, errors, vsync_out, vsync_in, preset, en_a
+    assign drive = {stim_drive[10:2], vsync_out, stim_drive[0], preset, en_a};
 
 endmodule

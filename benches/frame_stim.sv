@@ -2,11 +2,13 @@
 `timescale 1ns/1ps
 
 module frame_stim #(
-    // The deck runs 800 us; a sequence still open then is reported with its open checks as errors.
-    parameter real WATCHDOG_NS = 795000.0
+    // The sequence takes 133 clk edges; one still open 25% later is reported with its open
+    // checks as errors. A clock that stops is caught by the deck, which stops at the end of the
+    // sequence and fails unless it has finished.
+    parameter integer WATCHDOG_EDGES = 166
 ) (
     input  wire [1:0] sense,
-    output reg  [9:0] drive
+    output reg  [10:0] drive
 );
 
     localparam integer INTERVAL = 16;
@@ -51,7 +53,7 @@ module frame_stim #(
     // Checks not yet made count as errors, so a run cut short or a stopped clock fails.
     always @* begin
         errors_out = errors + pending;
-        drive = {errors_out > 255 ? 8'd255 : errors_out[7:0], en, vsync_in};
+        drive = {finished, errors_out > 255 ? 8'd255 : errors_out[7:0], en, vsync_in};
     end
 
     task fail(input [8*48-1:0] message);
@@ -281,9 +283,8 @@ module frame_stim #(
         end
     endtask
 
-    initial begin
-        #(WATCHDOG_NS);
-        if (!finished) begin
+    always @(posedge clk) begin
+        if (total_edges == WATCHDOG_EDGES && !finished) begin
             $display("frame_stim: sequence not finished after %0d clk edges, %0d checks open", total_edges, pending);
             report;
         end

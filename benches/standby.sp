@@ -1,7 +1,7 @@
-* standby: analog supply current off, first with en = 0, then with pd = 1
+* standby: analog supply current off, from reset and from a running oscillator by en, pd and por_n
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include macro_cells.inc
-.option method=gear trtol=1 klu
+.include core_cells.inc
+.option method=gear klu
 .param vdd=1.8 vccd=1.8
 
 vsa vdda 0 {vdd}
@@ -10,42 +10,121 @@ vsc vccd 0 {vccd}
 vsd vssd 0 0
 .include supply_inputs.inc
 
-* en = 0 and pd = 0 until 50 us, then en = 1 and pd = 1
-ben en_src 0 v = v(vccd)*pwl(time, 0, 0, 50u, 0, 50.005u, 1, 1, 1)
-ren en_src en 2k
-bpd pd_src 0 v = v(vccd)*pwl(time, 0, 0, 49.9u, 0, 49.905u, 1, 1, 1)
-rpd pd_src pd 2k
-bpor por_src 0 v = v(vccd)
-rpor por_src por_n 2k
+* chip-side inputs through 2 kOhm; the control block moves them with 5 ns edges
+ven en_src 0 pwl(0 0 1 0)
+rin_en en_src en 2k
+vpd pd_src 0 pwl(0 0 1 0)
+rin_pd pd_src pd 2k
+vpor por_src 0 pwl(0 {vccd} 1 {vccd})
+rin_por por_src por_n 2k
 bts ts_src 0 v = 0
-rts ts_src test_short 2k
+rin_ts ts_src test_short 2k
 bvs vs_src 0 v = 0
-rvs vs_src vsync_in 2k
+rin_vs vs_src vsync_in 2k
 
-xdut vdda vssa vccd vssd ibias en pd por_n t0 t1 t2 t3 t4 t5 test_short vsync_in vsync_out tick_out frame_timer
-cw_out vsync_out 0 50f
-cw_tick tick_out 0 50f
+* frame logic as RTL in Verilator for the core's en_a and preset; d_cosim lists vector bits MSB first
+abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
+.model in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+alogic [vs_d ts_d por_d pd_d en_d clk_d] [preset_d en_a_d tick_d vsync_out_d] logic_cosim
+.model logic_cosim d_cosim simulation="$ROOT/build/logic/logic_rtl.so"
+.include logic_drivers.inc
 
-.save i(vsa) i(vsc) i(vibias) v(xdut.clk)
-.tran 50n 100u
+xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
+cw_clk clk 0 3f
+
+.save v(vccd) v(clk) v(en_a) v(xcore.vc) i(vsa) i(vibias)
+* The control block stops the run at each change; tstop ends a clock that has stopped, and is
+* the four states at the slowest period, about 10 us at ss_cold.
+.tran 50n 800u
 
 .control
+let run_end = 800u
+let off_time = 40u
+let run_rises = 12
+let mode_count = 4
+let disabled = vector(mode_count)
+let defined = 0
+
+* off from reset: en low from the start
+delete all
+stop when time > $&off_time
 run
-let idda = -i(vsa) + i(vibias)
-let iccd = -i(vsc)
-meas tran off_en avg idda from=30u to=49u
-meas tran off_pd avg idda from=80u to=99u
-meas tran logic_en avg iccd from=30u to=49u
-meas tran logic_pd avg iccd from=80u to=99u
-meas tran clk_pd max v(xdut.clk) from=51u to=100u
-let disabled_na = 1e9*off_en
-print disabled_na
-let disabled_na = 1e9*off_pd
-print disabled_na
-let vccd_off_na = 1e9*logic_en
-print vccd_off_na
-let vccd_off_na = 1e9*logic_pd
-print vccd_off_na
+let vccd_level = v(vccd)[0]
+let mode = 0
+.include standby_off.inc
+
+foreach change en_off pd_off por_off
+  * wake by en, or by pd's fall after the pd state, or nothing else; then run_rises clk rises
+  let points = length(time)
+  let now = time[points - 1]
+  let edge_start = now + 10n
+  let edge_end = now + 15n
+  if mode = 1
+    alter @ven[pwl] = [ 0 0 $&edge_start 0 $&edge_end $&vccd_level ]
+  end
+  if mode = 2
+    alter @ven[pwl] = [ 0 0 $&edge_start 0 $&edge_end $&vccd_level ]
+  end
+  if mode = 3
+    alter @vpd[pwl] = [ 0 $&vccd_level $&edge_start $&vccd_level $&edge_end 0 ]
+  end
+  let rises = 0
+  let run_start = now
+  while rises < run_rises
+    delete all
+    stop when v(clk) < 0.5
+    stop when time >= $&run_end
+    resume
+    delete all
+    stop when v(clk) > 0.9
+    stop when time >= $&run_end
+    resume
+    let points = length(time)
+    let now = time[points - 1]
+    if now >= run_end
+      break
+    end
+    let rises = rises + 1
+  end
+  if rises < run_rises
+    echo "Error: the oscillator did not run $&run_rises clk rises before $change"
+    break
+  end
+  meas tran vc_running find v(xcore.vc) at=$&now
+  echo "standby: running before $change, vc $&vc_running V after $&rises clk rises"
+
+  * turn off from the running oscillator
+  let edge_start = now + 10n
+  let edge_end = now + 15n
+  if mode = 1
+    alter @ven[pwl] = [ 0 $&vccd_level $&edge_start $&vccd_level $&edge_end 0 ]
+  end
+  if mode = 2
+    alter @vpd[pwl] = [ 0 0 $&edge_start 0 $&edge_end $&vccd_level ]
+  end
+  if mode = 3
+    alter @vpor[pwl] = [ 0 $&vccd_level $&edge_start $&vccd_level $&edge_end 0 ]
+  end
+  let off_end = now + off_time
+  delete all
+  stop when time > $&off_end
+  resume
+.include standby_off.inc
+  let mode = mode + 1
+end
+
+if defined = mode_count
+  let disabled_na = disabled[0]
+  print disabled_na
+  let disabled_na = disabled[1]
+  print disabled_na
+  let disabled_na = disabled[2]
+  print disabled_na
+  let disabled_na = disabled[3]
+  print disabled_na
+else
+  echo "Error: $&defined of $&mode_count off states were defined"
+end
 rusage time
 .endc
 .end

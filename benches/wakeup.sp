@@ -39,8 +39,9 @@ cw_clk clk 0 3f
 
 .control
 run
-let half_vccd = 0.5*vccd
-let half_vdd = 0.5*vdd
+* thresholds below half of the lowest supply, 1.7 V
+let clk_level = 0.8
+let preset_level = 0.8
 
 * clk rises and vc at each, so that vc is read at one phase of its ripple
 let rise_limit = 100
@@ -50,7 +51,7 @@ let rises = 0
 let k = 1
 while k <= rise_limit
   let t_rise = -1
-  meas tran t_rise when v(clk)=$&half_vdd rise=$&k
+  meas tran t_rise when v(clk)=$&clk_level rise=$&k
   if t_rise <= 0
     break
   end
@@ -63,7 +64,7 @@ end
 
 * release: preset falls just after a clk rise, the release rise
 let t_release = -1
-meas tran t_release when v(preset)=$&half_vccd fall=1
+meas tran t_release when v(preset)=$&preset_level fall=1
 let release_index = -1
 let k = 0
 while k < rises
