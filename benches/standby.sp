@@ -52,6 +52,7 @@ run
 let vccd_level = v(vccd)[0]
 let mode = 0
 .include standby_off.inc
+let mode = 1
 
 foreach change en_off pd_off por_off
   * wake by en, or by pd's fall after the pd state, or nothing else; then run_rises clk rises
@@ -73,11 +74,9 @@ foreach change en_off pd_off por_off
   while rises < run_rises
     delete all
     stop when v(clk) < 0.5
-    stop when time >= $&run_end
     resume
     delete all
     stop when v(clk) > 0.9
-    stop when time >= $&run_end
     resume
     let points = length(time)
     let now = time[points - 1]
@@ -90,7 +89,7 @@ foreach change en_off pd_off por_off
     echo "Error: the oscillator did not run $&run_rises clk rises before $change"
     break
   end
-  meas tran vc_running find v(xcore.vc) at=$&now
+  let vc_running = v(xcore.vc)[points - 1]
   echo "standby: running before $change, vc $&vc_running V after $&rises clk rises"
 
   * turn off from the running oscillator
