@@ -6,7 +6,7 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 rm -f supply_clock.inc
 for part in supply_core supply_logic; do
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|g" \
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|g" -e "s|@PDK_ROOT@|$PDK_ROOT|g" \
     "$root/benches/$part.sp" > "$part.sp"
   ngspice -b "$part.sp" 2>&1 | tee "$part.log"
   test -s supply_clock.inc

@@ -1,5 +1,6 @@
 * supply_logic: vccd current of the frame logic on kit cells, on the core's settled clock, vccd fed through 10 Ohm
 .include "@HEADER@"
+.include "@PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "@ROOT@/build/logic/frame_logic.spice"
 .include supply_clock.inc
 .csparam vdda_ua = vdda_ua
