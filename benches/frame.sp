@@ -18,7 +18,7 @@ alogic [clk_d] [finished_d err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d v
 .model frame_cosim d_cosim simulation="$ROOT/build/logic/frame_rtl.so"
 
 .include logic_drivers.inc
-abridge_done [finished_d] [finished] done_bridge
+abridge_done [finished_d err7 err6 err5 err4 err3 err2 err1 err0] [finished count7 count6 count5 count4 count3 count2 count1 count0] done_bridge
 .model done_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 * code 0, the fastest clock
@@ -32,7 +32,7 @@ vt5 t5 0 0
 xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
-.save v(clk) v(en_a) v(preset) v(finished)
+.save v(clk) v(en_a) v(preset) v(finished) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 * The run stops when the sequence has finished. tstop is the slowest case, ss_cold, with 25%
 * margin: 133 edges of its 6.2 us period at code 0 (R at +20% would take 990 us).
 .tran 50n 1.05m
@@ -40,10 +40,16 @@ cw_clk clk 0 3f
 .control
 stop when v(finished) > 0.5
 run
-let points = length(time)
-if v(finished)[points - 1] < 0.5
-  echo "Error: the frame sequence did not finish within the run"
+
+* The checker's count holds its open checks too, so a sequence cut short or a stopped clock
+* fails here as well as in its own report.
+let last = length(time) - 1
+let errors = v(count0)[last] + 2*v(count1)[last] + 4*v(count2)[last] + 8*v(count3)[last]
+let errors = errors + 16*v(count4)[last] + 32*v(count5)[last] + 64*v(count6)[last] + 128*v(count7)[last]
+if v(finished)[last] < 0.5
+  echo "frame: the sequence did not finish within the run; its open checks count as errors"
 end
+print errors
 rusage time
 .endc
 .end
