@@ -1,6 +1,7 @@
 * R1 and C1 of the averaging integrator, device for device as in ft_osc_core
+* (tests/test_avg_rc.py checks that these lines equal the core's)
 .subckt avg_rc vosc vx vc sub
-* R1 = 5 R: forty res_high_po segments
+* R1 = 5 R: sixty res_high_po segments
 xr1_1 vosc r1_1 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_2 r1_1 r1_2 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_3 r1_2 r1_3 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
@@ -40,11 +41,31 @@ xr1_36 r1_35 r1_36 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_37 r1_36 r1_37 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_38 r1_37 r1_38 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 xr1_39 r1_38 r1_39 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
-xr1_40 r1_39 vx sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_40 r1_39 r1_40 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_41 r1_40 r1_41 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_42 r1_41 r1_42 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_43 r1_42 r1_43 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_44 r1_43 r1_44 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_45 r1_44 r1_45 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_46 r1_45 r1_46 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_47 r1_46 r1_47 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_48 r1_47 r1_48 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_49 r1_48 r1_49 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_50 r1_49 r1_50 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_51 r1_50 r1_51 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_52 r1_51 r1_52 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_53 r1_52 r1_53 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_54 r1_53 r1_54 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_55 r1_54 r1_55 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_56 r1_55 r1_56 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_57 r1_56 r1_57 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_58 r1_57 r1_58 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_59 r1_58 r1_59 sub sky130_fd_pr__res_high_po w=0.35 l=88.1
+xr1_60 r1_59 vx sub sky130_fd_pr__res_high_po w=0.35 l=88.1
 
-* C1 = 6.0 pF, bottom plate on the amplifier output
-xc1_1 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_2 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_3 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc1_4 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* C1 = 4.0 pF, bottom plate on the amplifier output
+xc1_1 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_2 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_3 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc1_4 vx vc sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends avg_rc
