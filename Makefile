@@ -8,7 +8,7 @@ CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
-.PHONY: all netlist logic demo check unit signoff pending clean
+.PHONY: all netlist logic layout layout_png demo check unit signoff pending clean
 
 all: netlist logic
 
@@ -21,6 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* was not written"; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; exit 1; }
+
+# the oscillator core drawn by one Magic script of kit device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ft_osc_core.gds
+
+build/layout/ft_osc_core.gds: layout/ft_osc_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout.log; echo "layout was not written"; exit 1; }
+	@tail -1 build/layout.log
 
 # frame logic on kit cells, and the frame bench's stimulus
 logic: $(LOGIC)
@@ -81,4 +90,4 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
 clean:
-	rm -rf build/xschem build/logic build/signoff
+	rm -rf build/xschem build/logic build/signoff build/layout

@@ -66,9 +66,4 @@ xc1_2 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xc1_3 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xc1_4 vx vc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* wire-load stand-ins: vc runs to both comparators and the preset switch
-cw_vc vc vssa 30f
-cw_vx vx vssa 10f
-cw_vref vref vssa 20f
-
 .ends ft_osc_core

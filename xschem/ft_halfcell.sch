@@ -88,25 +88,3 @@ C {lab_pin.sym} 1020 470 0 0 {name=l46 lab=bot5}
 C {lab_pin.sym} 980 500 0 0 {name=l47 lab=t5}
 C {lab_pin.sym} 1020 530 0 0 {name=l48 lab=vssa}
 C {lab_pin.sym} 1020 500 0 0 {name=l49 lab=vssa}
-T {wire-load stand-ins: node wiring, and M3 bottom plates at ~1 fF a unit} 40 620 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=Cw_out m=1 value=50f}
-C {lab_pin.sym} 0 670 0 0 {name=l50 lab=out}
-C {lab_pin.sym} 0 730 0 0 {name=l51 lab=vssa}
-C {capa.sym} 100 700 0 0 {name=Cw_bot0 m=1 value=1f}
-C {lab_pin.sym} 100 670 0 0 {name=l52 lab=bot0}
-C {lab_pin.sym} 100 730 0 0 {name=l53 lab=vssa}
-C {capa.sym} 200 700 0 0 {name=Cw_bot1 m=1 value=2f}
-C {lab_pin.sym} 200 670 0 0 {name=l54 lab=bot1}
-C {lab_pin.sym} 200 730 0 0 {name=l55 lab=vssa}
-C {capa.sym} 300 700 0 0 {name=Cw_bot2 m=1 value=4f}
-C {lab_pin.sym} 300 670 0 0 {name=l56 lab=bot2}
-C {lab_pin.sym} 300 730 0 0 {name=l57 lab=vssa}
-C {capa.sym} 400 700 0 0 {name=Cw_bot3 m=1 value=8f}
-C {lab_pin.sym} 400 670 0 0 {name=l58 lab=bot3}
-C {lab_pin.sym} 400 730 0 0 {name=l59 lab=vssa}
-C {capa.sym} 500 700 0 0 {name=Cw_bot4 m=1 value=16f}
-C {lab_pin.sym} 500 670 0 0 {name=l60 lab=bot4}
-C {lab_pin.sym} 500 730 0 0 {name=l61 lab=vssa}
-C {capa.sym} 600 700 0 0 {name=Cw_bot5 m=1 value=32f}
-C {lab_pin.sym} 600 670 0 0 {name=l62 lab=bot5}
-C {lab_pin.sym} 600 730 0 0 {name=l63 lab=vssa}

@@ -381,10 +381,3 @@ C {lab_pin.sym} 920 1220 0 0 {name=l273 lab=clk}
 C {lab_pin.sym} 880 1250 0 0 {name=l274 lab=qi}
 C {lab_pin.sym} 920 1280 0 0 {name=l275 lab=vssa}
 C {lab_pin.sym} 920 1250 0 0 {name=l276 lab=vssa}
-T {wire-load stand-ins} 900 1370 0 0 0.2 0.2 {}
-C {capa.sym} 900 1450 0 0 {name=Cw_vosc m=1 value=10f}
-C {lab_pin.sym} 900 1420 0 0 {name=l277 lab=vosc}
-C {lab_pin.sym} 900 1480 0 0 {name=l278 lab=vssa}
-C {capa.sym} 1000 1450 0 0 {name=Cw_clk m=1 value=5f}
-C {lab_pin.sym} 1000 1420 0 0 {name=l279 lab=clk}
-C {lab_pin.sym} 1000 1480 0 0 {name=l280 lab=vssa}
