@@ -4,7 +4,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ft_osc_core.tcl
 # Writes build/layout/ft_osc_core.gds and the .mag of the top cell and of each device cell.
 #
-# Floorplan, bottom to top: the half-cells' MIM units (A and B columns interleaved ABBA), the
+# Floorplan, bottom to top: the half-cells' switches, their MIM units (A and B columns interleaved ABBA), the
 # half-cells' resistor segments (ABBA) with R1 beside them, three rows of transistors in pairs
 # (nMOS row, pMOS row), the divider (res_generic_po strips interdigitated with columns of
 # res_high_po segments, a shorted dummy strip at each end), and C1 with the amplifier's MIM.
@@ -52,6 +52,8 @@ snap internal
 proc u {um} {expr {int(round($um*200.0))}}
 set MARGIN  [u 1.5]      ;# channel edge to first track
 set PITCH   [u 0.8]      ;# metal3 track pitch: 0.4 wide, 0.4 apart
+set PITCHM  [u 1.6]      ;# in and above the MIM rows: the switched bottom plates and the ramps
+                         ;# run there side by side, 1.2 apart for less coupling
 set RPITCH  [u 0.8]      ;# riser pitch in the left band
 set GAP_MOS [u 1.4]      ;# between device boxes: clears n-well spacing (1.27)
 set GAP_RES [u 1.0]
@@ -168,7 +170,9 @@ proc res {name type params a b} {
 }
 # MIM unit: top plate to the channel above its block on metal5, bottom plate down on metal4
 proc mim {name w top bot} {
-    set c [devcell sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]]
+    # top-plate contact on 30% of the side: less metal4 over the bottom plate, which Magic
+    # extracts as a parasitic of its own (2.7 fF a 5.09 um unit with full cover, 1.3 fF at 30%)
+    set c [devcell sky130_fd_pr__cap_mim_m3_1 [list w $w l $w ccov 30]]
     set r [rects $c]
     set t [mid [lindex [layerrects $r mimcapcontact] 0]]
     lassign [lindex [layerrects $r via3] 0] a b cc d
@@ -190,17 +194,27 @@ proc nm {name type w l d g s b {nf 1}} { global BLK
 # ---------------------------------------------------------------- rows
 load ft_osc_core
 
-# Row: half-cell MIM units, ABBA columns; each unit's bottom plate on its group's net
+# Row: half-cell switches (nMOS), right under the MIM units, so that the bottom plates that
+# they switch reach them on short wires
+newrow mos
+foreach {side out chg rst} {a ra chg_a_n rst_a b rb chg_b_n rst_b} {
+    blk cell$side [list out $out chg_n $chg rst $rst t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 t5 t5]
+    nm MRST nfet_01v8 0.42 2 out rst vssa vssa
+    foreach k {0 1 2 3 4 5} w {0.42 0.42 0.5 1 2 4} { nm MT$k nfet_01v8 $w 0.15 bot$k t$k vssa vssa }
+}
+
+# Rows: half-cell MIM units, ABBA columns; each unit's bottom plate on its group's net
 set cellnets {a {ra cella} b {rb cellb}}
 foreach side {a b} {
     lassign [dict get $cellnets $side] top pre
+    # switched units first, in the rows nearest their switches; fixed units above them
     set units($side) {}
-    for {set i 0} {$i < $HC_NCF} {incr i} { lappend units($side) [list $top vssa] }
     set k 0
     foreach nb $HC_NCB {
         for {set i 0} {$i < $nb} {incr i} { lappend units($side) [list $top $pre/bot$k] }
         incr k
     }
+    for {set i 0} {$i < $HC_NCF} {incr i} { lappend units($side) [list $top vssa] }
 }
 set half [expr {$HC_COLS/2}]
 set nrows [expr {int(ceil([llength $units(a)]/double($half)))}]
@@ -243,23 +257,6 @@ for {set k 0} {$k < $R1_N} {incr k} {
     set prev $next
 }
 
-# Row: half-cell switches (nMOS), bias mirror
-newrow mos
-foreach {side out chg rst} {a ra chg_a_n rst_a b rb chg_b_n rst_b} {
-    blk cell$side [list out $out chg_n $chg rst $rst t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 t5 t5]
-    nm MRST nfet_01v8 0.42 2 out rst vssa vssa
-    foreach k {0 1 2 3 4 5} w {0.42 0.42 0.5 1 2 4} { nm MT$k nfet_01v8 $w 0.15 bot$k t$k vssa vssa }
-}
-blk bias {ibias ibias ib_ca ib_ca ib_cb ib_cb ib_amp ib_amp}
-nm M2 nfet_01v8 0.42 2 en_b en_a vssa vssa
-nm M3 nfet_01v8 0.42 1 ibias en_a mirror_gate vssa
-nm M4 nfet_01v8 0.42 1 mirror_gate en_b vssa vssa
-# mirror: the diode between its outputs
-nm M6 nfet_01v8 4 8 ib_ca mirror_gate vssa vssa
-nm M5 nfet_01v8 4 8 mirror_gate mirror_gate vssa vssa
-nm M7 nfet_01v8 4 8 ib_cb mirror_gate vssa vssa
-nm M8 nfet_01v8 4 8 ib_amp mirror_gate vssa vssa
-
 # Row: charge switches, bias and divider pMOS, amplifier pMOS (input pair ABBA in halves)
 newrow mos
 foreach {side chg} {a chg_a_n b chg_b_n} {
@@ -293,8 +290,18 @@ nm M2b pfet_01v8_lvt 10 8 first inp tail tail
 nm M1b pfet_01v8_lvt 10 8 mirror inn tail tail
 nm MSWP pfet_01v8_lvt 2 0.35 out stage_off drive vdda
 
-# Row: comparator and amplifier nMOS, divider enable
+# Row: comparator, amplifier and bias nMOS, divider enable
 newrow mos
+blk bias {ibias ibias ib_ca ib_ca ib_cb ib_cb ib_amp ib_amp}
+nm M2 nfet_01v8 0.42 2 en_b en_a vssa vssa
+nm M3 nfet_01v8 0.42 1 ibias en_a mirror_gate vssa
+nm M4 nfet_01v8 0.42 1 mirror_gate en_b vssa vssa
+# mirror: the diode between its outputs
+nm M6 nfet_01v8 4 8 ib_ca mirror_gate vssa vssa
+nm M5 nfet_01v8 4 8 mirror_gate mirror_gate vssa vssa
+nm M7 nfet_01v8 4 8 ib_cb mirror_gate vssa vssa
+nm M8 nfet_01v8 4 8 ib_amp mirror_gate vssa vssa
+
 foreach {side inp ib out} {a ra ib_ca cmp_a b rb ib_cb cmp_b} {
     blk cmp$side [list inp $inp inn vc ib $ib out $out]
     nm M1 nfet_01v8 4 1 diode_inp inp ib vssa
@@ -502,14 +509,16 @@ foreach grp $groups {
 set y 0
 for {set c 0} {$c <= $nrow} {incr c} {
     set CY($c) $y
-    set y [expr {$y + 2*$MARGIN + ($NT($c,lo) + $NT($c,hi)) * $PITCH}]
+    set CP($c) $PITCH
+    if {($c < $nrow && [lindex $rowkind $c] eq "mim") || ($c > 0 && [lindex $rowkind [expr $c-1]] eq "mim")} { set CP($c) $PITCHM }
+    set y [expr {$y + 2*$MARGIN + ($NT($c,lo) + $NT($c,hi)) * $CP($c)}]
     if {$c < $nrow} { set RY($c) $y; set y [expr {$y + [lindex $rowh $c]}] }
 }
 set TOP $y
 proc tracky {c side i} {
-    global CY MARGIN PITCH NT
+    global CY MARGIN CP NT
     set k [expr {$side eq "lo" ? $i : $NT($c,lo) + $i}]
-    expr {$CY($c) + $MARGIN + $k*$PITCH + $PITCH/2}
+    expr {$CY($c) + $MARGIN + $k*$CP($c) + $CP($c)/2}
 }
 
 # ---------------------------------------------------------------- drawing
@@ -530,6 +539,7 @@ foreach grp $groups {
 }
 # stubs and the x extent of every track
 set SPAN [dict create]
+set SEG {}          ;# metal2 stubs: {net x ylo yhi}
 foreach s $STUBS {
     lassign $s net stub x y r c side leg
     if {$leg != $y} { rect m1 [expr $x-23] [expr {$leg + $RY($r)}] [expr $x+23] [expr {$y + $RY($r)}] }
@@ -537,19 +547,66 @@ foreach s $STUBS {
     set ty [tracky $c $side [dict get $TRK "$c $side $net"]]
     switch $stub {
         m2 - m2h { via1 $x $y [expr {$stub eq "m2h" ? "h" : "v"}]
-                   rect m2 [expr $x-20] $y [expr $x+20] $ty; via2 $x $ty }
+                   rect m2 [expr $x-20] $y [expr $x+20] $ty; via2 $x $ty
+                   lappend SEG [list $net $x [expr {min($y,$ty) - 40}] [expr {max($y,$ty) + 40}]] }
         m4 { rect m4 [expr $x-48] $y [expr $x+48] $ty; via3 $x $ty }
         m5 { via4 $x $y; rect m5 [expr $x-160] $y [expr $x+160] $ty; via4 $x $ty; via3 $x $ty }
     }
     dict lappend SPAN "$c $side $net" $x
 }
-# risers in the band left of x = 0 for nets with more than one track, and for ports
+# A net's tracks are joined by one vertical metal2 jog near its pins, at an x that keeps
+# 0.5 um from every metal2 stub and 0.7 um from every other jog over the height it spans;
+# ports, and nets with no such x, get a riser in the band left of x = 0.
 set PORTS {vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk}
 set NETTRK [dict create]
 dict for {key xs} $SPAN { lassign $key c side net; dict lappend NETTRK $net $key }
+proc freex {want forb} {
+    set merged {}
+    foreach iv [lsort -integer -index 0 $forb] { lassign $iv a b
+        if {[llength $merged] && $a <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+        } else { lappend merged [list $a $b] } }
+    set best ""
+    set cands [list $want]
+    foreach iv $merged { lappend cands {*}$iv }
+    foreach c $cands {
+        if {$c < 0} continue
+        set ok 1
+        foreach iv $merged { if {$c > [lindex $iv 0] && $c < [lindex $iv 1]} { set ok 0; break } }
+        if {$ok && ($best eq "" || abs($c - $want) < abs($best - $want))} { set best $c }
+    }
+    return $best
+}
+set JOGS {}         ;# {net x ylo yhi}
+set JX [dict create]
+foreach net [lsort [dict keys $NETTRK]] {
+    set keys [dict get $NETTRK $net]
+    if {[llength $keys] < 2 || $net in $PORTS} continue
+    set ys {}; set xs {}
+    foreach key $keys {
+        lassign $key c side
+        lappend ys [tracky $c $side [dict get $TRK $key]]
+        lappend xs {*}[dict get $SPAN $key]
+    }
+    set ylo [expr {[tcl::mathfunc::min {*}$ys] - 40}]; set yhi [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+    set xs [lsort -integer $xs]
+    set want [lindex $xs [expr {[llength $xs]/2}]]
+    set forb {}
+    foreach sg $SEG { lassign $sg n x a b
+        if {$a < $yhi && $b > $ylo} { lappend forb [list [expr {$x - 100}] [expr {$x + 100}]] } }
+    foreach jg $JOGS { lassign $jg n x a b
+        if {$a < $yhi && $b > $ylo} { lappend forb [list [expr {$x - 140}] [expr {$x + 140}]] } }
+    set x [freex $want $forb]
+    if {$x eq "" || abs($x - $want) > [u 60]} continue
+    lappend JOGS [list $net $x $ylo $yhi]
+    dict set JX $net $x
+    rect m2 [expr $x-30] [expr {$ylo + 40}] [expr $x+30] [expr {$yhi - 40}]
+    foreach key $keys { dict lappend SPAN $key $x }
+}
 set RX [dict create]
 set k 0
 foreach net [lsort [dict keys $NETTRK]] {
+    if {[dict exists $JX $net]} continue
     if {[llength [dict get $NETTRK $net]] > 1 || $net in $PORTS} {
         dict set RX $net [expr {-[u 2] - $k*$RPITCH}]
         incr k
@@ -561,6 +618,8 @@ dict for {key xs} $SPAN {
     set xs [lsort -integer $xs]
     set x1 [lindex $xs 0]; set x2 [lindex $xs end]
     if {[dict exists $RX $net]} { set x1 [dict get $RX $net]; via2 $x1 $ty }
+    if {[dict exists $JX $net]} { via2 [dict get $JX $net] $ty }
+    if {$x2 - $x1 < 200} { set x2 [expr {$x1 + 200}] }   ;# metal3 area 0.24 um2
     rect m3 [expr $x1-40] [expr $ty-40] [expr $x2+40] [expr $ty+40]
     # stubs of one net closer than a via apart share their via pads
     for {set i 1} {$i < [llength $xs]} {incr i} {
@@ -597,5 +656,5 @@ foreach net {vc ra rb vosc vx vref} {
 select top cell
 writeall force ft_osc_core
 gds write ft_osc_core.gds
-puts "ft_osc_core: [llength $PLACED] devices, [dict size $RX] risers, height [expr {$TOP/200.0}] um"
+puts "ft_osc_core: [llength $PLACED] devices, [dict size $JX] jogs, [dict size $RX] risers, height [expr {$TOP/200.0}] um"
 quit -noprompt
