@@ -10,7 +10,7 @@ LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logi
 
 .PHONY: all netlist logic layout layout_png demo check unit signoff pending clean
 
-all: netlist logic
+all: netlist logic layout
 
 # leaf cells from their schematics
 netlist: $(NETLISTS)
@@ -30,6 +30,13 @@ build/layout/ft_osc_core.gds: layout/ft_osc_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "layout was not written"; exit 1; }
 	@tail -1 build/layout.log
+
+# plot of the drawn core for the datasheet (PYTHON_EXE has KLayout's module)
+PYTHON_EXE ?= python3
+layout_png: doc/ft_osc_core.png
+
+doc/ft_osc_core.png: build/layout/ft_osc_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # frame logic on kit cells, and the frame bench's stimulus
 logic: $(LOGIC)
@@ -72,7 +79,7 @@ demo: netlist logic
 	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
 
 # tests of the project's own code, then the sign-off of every configuration
-check: netlist logic unit signoff pending
+check: netlist logic layout unit signoff pending
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -38,8 +38,11 @@ set DV_LG   117.3
 set DV_NB   140
 set DV_LB   0.75
 set DV_BCOL 20           ;# res_high_po segments stacked in one column
-# Averaging amplifier's compensation MIM
+# Averaging amplifier (xschem/ft_vaf_amp.sch): compensation MIM, source and zero resistors
 set AMP_WC  25
+set AMP_LRD 300          ;# RD3, RD4 (0.35 um wide)
+set AMP_RDSEG 4          ;# drawn as this many series segments
+set AMP_LRZ 80           ;# RZ
 
 # ---------------------------------------------------------------- grid (internal units, 5 nm)
 set ROOT [pwd]
@@ -234,7 +237,8 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# Row: half-cell resistor segments, A and B interleaved ABBA, then R1 (vosc to vx)
+# Row: half-cell resistor segments, A and B interleaved ABBA, the amplifier's resistors, then R1
+# (vosc to vx)
 newrow res
 set hr sky130_fd_pr__res_high_po_0p35
 set chain(a) [list cella/rtop]; set chain(b) [list cellb/rtop]
@@ -249,6 +253,19 @@ for {set p 0} {$p < 2*$HC_NR} {incr p} {
     if {$k % 2 == 0} { res r$side$k $hr [list l $HC_LR] $n1 $n2 } else { res r$side$k $hr [list l $HC_LR] $n2 $n1 }
     if {$side eq "a"} {incr sa} else {incr sb}
 }
+# the amplifier's source resistors (300 um) in four series segments of the row's height, and its
+# zero resistor; series segments merge in LVS and add 3 heads of about 0.7 kOhm to 1.7 MOhm each
+gapdev [u 3]
+foreach {nm a b} {RD3 vssa amp/mirror_source RD4 vssa amp/first_source} {
+    set prev $a
+    for {set k 0} {$k < $AMP_RDSEG} {incr k} {
+        set next [expr {$k == $AMP_RDSEG-1 ? $b : "amp/${nm}_$k"}]
+        set l [expr {$AMP_LRD/double($AMP_RDSEG)}]
+        if {$k % 2 == 0} { res amp.$nm$k $hr [list l $l] $prev $next } else { res amp.$nm$k $hr [list l $l] $next $prev }
+        set prev $next
+    }
+}
+res amp.RZ $hr [list l $AMP_LRZ] amp/first amp/zero
 gapdev [u 3]
 set prev vosc
 for {set k 0} {$k < $R1_N} {incr k} {
@@ -326,9 +343,6 @@ nm MPARK nfet_01v8 0.42 0.15 drive stage_off first vssa
 nm MCF nfet_01v8 0.42 0.5 first en_n vssa vssa
 nm MCM nfet_01v8 0.42 0.5 mirror en_n vssa vssa
 nm MCT nfet_01v8 0.42 0.5 tail en_n vssa vssa
-res amp.RD3 $hr {l 300} vssa amp/mirror_source
-res amp.RD4 $hr {l 300} vssa amp/first_source
-res amp.RZ $hr {l 80} amp/first amp/zero
 blk div {}
 nm M3 nfet_01v8 0.42 0.5 en_n en_a vssa vssa
 
