@@ -569,7 +569,7 @@ foreach s $STUBS {
     dict lappend SPAN "$c $side $net" $x
 }
 # A net's tracks are joined by one vertical metal2 jog near its pins, at an x that keeps
-# 0.5 um from every metal2 stub and 0.7 um from every other jog over the height it spans;
+# 0.5 um from every metal2 stub and 1.5 um from every other jog (less coupling) over the height it spans;
 # ports, and nets with no such x, get a riser in the band left of x = 0.
 set PORTS {vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk}
 set NETTRK [dict create]
@@ -609,7 +609,7 @@ foreach net [lsort [dict keys $NETTRK]] {
     foreach sg $SEG { lassign $sg n x a b
         if {$a < $yhi && $b > $ylo} { lappend forb [list [expr {$x - 100}] [expr {$x + 100}]] } }
     foreach jg $JOGS { lassign $jg n x a b
-        if {$a < $yhi && $b > $ylo} { lappend forb [list [expr {$x - 140}] [expr {$x + 140}]] } }
+        if {$a < $yhi && $b > $ylo} { lappend forb [list [expr {$x - 300}] [expr {$x + 300}]] } }
     set x [freex $want $forb]
     if {$x eq "" || abs($x - $want) > [u 60]} continue
     lappend JOGS [list $net $x $ylo $yhi]
