@@ -30,14 +30,15 @@ set R1_N    40           ;# R1 segments, each as one timing segment
 set R1_L    88.1
 set C1_N    4            ;# C1 plates
 set C1_W    27.2
-# Divider (xschem/ft_vref_div.sch): generic poly head to vpre and vpre to vref, high poly vref to vssa
-set DV_NT   34
-set DV_NM   26
+# Divider (xschem/ft_vref_div.sch): its chain from the header's drain to vssa, as node, kind and
+# count of segments, node, ...; G res_generic_po strips, T timing segments (res_high_po 0.35 um),
+# B short res_high_po segments, stacked in columns
+set DV_CHAIN {head G 34 vpre G 26 vref B 140 vssa}
 set DV_WG   1.0
 set DV_LG   117.3
-set DV_NB   140
+set DV_LT   88.1
 set DV_LB   0.75
-set DV_BCOL 20           ;# res_high_po segments stacked in one column
+set DV_BCOL 20           ;# B segments stacked in one column
 # Averaging amplifier (xschem/ft_vaf_amp.sch): compensation MIM, source and zero resistors
 set AMP_WC  25
 set AMP_LRD 300          ;# RD3, RD4 (0.35 um wide)
@@ -400,39 +401,54 @@ foreach {nmn d g s w l} {
     MP29 vosc ma_n ra 10 0.35   MP30 vosc mb_n rb 10 0.35   MP31 vref pe_n vx 2 0.35   MP32 vpre pe_n vc 2 0.35
 } { nm $nmn pfet_01v8_lvt $w $l $d $g $s vdda }
 
-# Row: divider. Generic poly strips from head to vpre to vref, high poly columns from vref to
-# vssa; a column of high poly after every few strips so that both films see one gradient.
+# Row: divider, in the order of its chain: strips (generic poly, timing segments) and columns of
+# short high-poly segments, with a column after every few strips so that the films share one
+# gradient, and a shorted dummy strip at each end.
 newrow res
+blk div {vref vref vpre vpre}
 set gp sky130_fd_pr__res_generic_po
-set gpar [list w $DV_WG l $DV_LG]
-set chainG [list div/head]
-for {set i 1} {$i < $DV_NT} {incr i} { lappend chainG div/t$i }
-lappend chainG vpre
-for {set i 1} {$i < $DV_NM} {incr i} { lappend chainG div/m$i }
-lappend chainG vref
-set ncolB [expr {int(ceil($DV_NB/double($DV_BCOL)))}]
-set chainB [list vref]
-for {set i 1} {$i < $ncolB} {incr i} { lappend chainB div/b$i }
-lappend chainB vssa
-set nG [expr {$DV_NT + $DV_NM}]
-res div.DUM0 $gp $gpar vssa vssa
-set g 0
-for {set c 0} {$c <= $ncolB} {incr c} {
-    # strips before column c: an even share of the rest
-    set run [expr {int(round(double($nG - $g)/($ncolB + 1 - $c)))}]
-    for {set i 0} {$i < $run} {incr i} {
-        set n1 [lindex $chainG $g]; set n2 [lindex $chainG [expr $g+1]]
-        if {$g % 2 == 0} { res div.G$g $gp $gpar $n1 $n2 } else { res div.G$g $gp $gpar $n2 $n1 }
-        incr g
-    }
-    if {$c < $ncolB} {
-        set segs [expr {min($DV_BCOL, $DV_NB - $c*$DV_BCOL)}]
-        set n1 [lindex $chainB $c]; set n2 [lindex $chainB [expr $c+1]]
-        set bpar [list l $DV_LB m $segs roverlap 1]
-        if {$c % 2 == 0} { res div.B$c $hr $bpar $n1 $n2 } else { res div.B$c $hr $bpar $n2 $n1 }
+set kinds [dict create \
+    G [list $gp [list w $DV_WG l $DV_LG]] \
+    T [list $hr [list l $DV_LT]] ]
+set strips {}; set cols {}
+set from [n [lindex $DV_CHAIN 0]]
+set k 0
+foreach {kind count to} [lrange $DV_CHAIN 1 end] {
+    set to [n $to]
+    if {$kind eq "B"} {
+        set ncol [expr {int(ceil($count/double($DV_BCOL)))}]
+        for {set c 0} {$c < $ncol} {incr c} {
+            set b [expr {$c == $ncol-1 ? $to : "div/n[incr k]"}]
+            lappend cols [list [expr {min($DV_BCOL, $count - $c*$DV_BCOL)}] $from $b]
+            set from $b
+        }
+    } else {
+        for {set i 0} {$i < $count} {incr i} {
+            set b [expr {$i == $count-1 ? $to : "div/n[incr k]"}]
+            lappend strips [list $kind $from $b]
+            set from $b
+        }
     }
 }
-res div.DUM1 $gp $gpar vssa vssa
+res div.DUM0 $gp [list w $DV_WG l $DV_LG] vssa vssa
+set g 0; set ns [llength $strips]; set nc [llength $cols]
+for {set c 0} {$c <= $nc} {incr c} {
+    # strips before column c: an even share of the rest
+    set run [expr {int(round(double($ns - $g)/($nc + 1 - $c)))}]
+    for {set i 0} {$i < $run} {incr i} {
+        lassign [lindex $strips $g] kind a b
+        lassign [dict get $kinds $kind] type par
+        # alternate ends along the chain, so that neighbours in it meet at one end
+        if {$g % 2 == 0} { res div.S$g $type $par $a $b } else { res div.S$g $type $par $b $a }
+        incr g
+    }
+    if {$c < $nc} {
+        lassign [lindex $cols $c] segs a b
+        set bpar [list l $DV_LB m $segs roverlap 1]
+        if {$c % 2 == 0} { res div.B$c $hr $bpar $a $b } else { res div.B$c $hr $bpar $b $a }
+    }
+}
+res div.DUM1 $gp [list w $DV_WG l $DV_LG] vssa vssa
 
 # Row: C1 (top on vx, bottom on vc) and the amplifier's Miller MIM (top on vc, bottom on zero)
 newrow mim
