@@ -4,16 +4,20 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ft_osc_core.tcl
 # Writes build/layout/ft_osc_core.gds and the .mag of the top cell and of each device cell.
 #
-# Floorplan, bottom to top: the half-cells' switches, their MIM units (A and B columns interleaved ABBA), the
-# half-cells' resistor segments (ABBA) with R1 beside them, three rows of transistors in pairs
-# (nMOS row, pMOS row), the divider (res_generic_po strips interdigitated with columns of
-# res_high_po segments, a shorted dummy strip at each end), and C1 with the amplifier's MIM.
+# Floorplan, bottom to top: the half-cells' switches; their MIM units, A and B columns
+# interleaved ABBA; the half-cells' resistor segments (ABBA), the amplifier's resistors and R1;
+# five rows of transistors (pMOS of charge switches, bias, divider header and amplifier with its
+# input pair M1 M2 M2 M1; nMOS of comparators, amplifier and bias; pMOS of comparators; nMOS and
+# pMOS of latch, drivers, mux and preset); the divider (generic poly strips interdigitated with
+# columns of high-poly segments, a shorted dummy strip at each end); C1 and the amplifier's MIM.
+# Every transistor sits in its own guard ring (substrate or well tap) tied to its body net.
 #
 # Wiring is straight and layered so that no two nets can cross on one layer:
 #   metal2 stubs run vertically from each device pin into the channel below (sources, drains,
 #   taps, lower resistor ends) or above (gates, upper resistor ends);
 #   metal3 tracks run horizontally in the channels, one per net and side of the channel;
-#   metal2 risers run vertically in a band left of the devices and join a net's tracks;
+#   a metal2 jog near a net's pins joins its tracks; ports (and any net with no free place for
+#   a jog) have a metal2 riser in a band left of the devices, labelled at its top;
 #   MIM bottom plates reach their tracks on metal4, top plates on metal5 columns;
 #   resistor ends of one net on neighbouring segments are strapped on metal1.
 
