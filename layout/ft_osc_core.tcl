@@ -531,12 +531,18 @@ foreach grp $groups { dict incr NGRP [lindex $grp 0 0] }
 set TRK [dict create]      ;# "channel side net" -> index within the side
 for {set c 0} {$c <= $nrow} {incr c} { set NT($c,lo) 0; set NT($c,hi) 0 }
 set STUBS {}
+set QUIET {ra rb vc vx vref vpre}
 foreach grp $groups {
     lassign [lindex $grp 0] net dir stub x y r strap di leg
     if {[dict get $NGRP $net] < 2 && $net ni {vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk}} continue
     if {$dir eq "down"} { set c $r; set side hi } else { set c [lindex $target $r]; set side lo }
     set key "$c $side $net"
-    if {![dict exists $TRK $key]} { dict set TRK $key $NT($c,$side); incr NT($c,$side) }
+    if {![dict exists $TRK $key]} {
+        if {$net in $QUIET} {
+            # ramps and references: an empty track on each side
+            dict set TRK $key [expr {$NT($c,$side) + 1}]; incr NT($c,$side) 3
+        } else { dict set TRK $key $NT($c,$side); incr NT($c,$side) }
+    }
     lappend STUBS [list $net $stub $x $y $r $c $side $leg]
 }
 # y of channels and rows
