@@ -80,9 +80,11 @@ demo: netlist logic
 
 # settled core periods at the two extremes of the trim range, two ngspice runs at a time
 .PHONY: trim-extremes
-trim-extremes: netlist
+TRIM_JOBS ?= 2
+trim-extremes: netlist layout
+	signoff extract signoff/ft_osc_core.toml
 	python3 scripts/trim_extremes.py --self-test
-	python3 scripts/trim_extremes.py --out build/trim_extremes --report doc/trim_extremes.md
+	python3 scripts/trim_extremes.py --core extracted --jobs $(TRIM_JOBS) --out build/trim_extremes --report doc/trim_extremes.md
 
 # tests of the project's own code, then the sign-off of every configuration
 check: netlist logic layout unit signoff pending
@@ -110,7 +112,7 @@ CROSS_SUPPLY := ss_cold_vccd_low ss_cold_vccd_high ff_hot_vccd_low ff_hot_vccd_h
 CROSS_RUNS := $(foreach c,$(CROSS_RANGE),mux_drop:$(c) amp_loop:$(c)) \
   $(foreach c,$(CROSS_RANGE) $(CROSS_SUPPLY),wakeup:$(c) standby:$(c) frame:$(c))
 
-crossings: netlist logic
+crossings: netlist logic layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	printf '%s\n' $(CROSS_RUNS) | xargs -P $(CROSS_JOBS) -I{} sh -c \
 	  'b=$${1%%:*}; c=$${1#*:}; d=build/crossings/$$b.$$c; mkdir -p $$d; \

@@ -26,7 +26,7 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(vdda) v(clk) v(xcore.vc) v(xcore.ra) v(xcore.rb) v(xcore.vosc)
-.tran 20n 240u
+.tran 20n 320u
 
 .control
 run

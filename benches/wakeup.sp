@@ -35,7 +35,7 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(clk) v(preset) v(xcore.vc)
-.tran 50n 450u
+.tran 50n 700u
 
 .control
 run
@@ -43,10 +43,10 @@ run
 let clk_level = 0.8
 let preset_level = 0.8
 
-* clk rises and vc at each, so that vc is read at one phase of its ripple
-let rise_limit = 100
+* clk rises, then vc's mean over each clk period (from one rise to the next), so that neither
+* its ripple nor the phase of the time step against the rise enters the figures
+let rise_limit = 120
 let rise_at = vector(rise_limit)
-let vc_at = vector(rise_limit)
 let rises = 0
 let k = 1
 while k <= rise_limit
@@ -55,10 +55,18 @@ while k <= rise_limit
   if t_rise <= 0
     break
   end
-  meas tran vc_rise find v(xcore.vc) at=$&t_rise
   let rise_at[k - 1] = t_rise
-  let vc_at[k - 1] = vc_rise
   let rises = k
+  let k = k + 1
+end
+let cycles = rises - 1
+let vc_at = vector(rise_limit)
+let k = 0
+while k < cycles
+  let t_from = rise_at[k]
+  let t_to = rise_at[k + 1]
+  meas tran vc_mean avg v(xcore.vc) from=$&t_from to=$&t_to
+  let vc_at[k] = vc_mean
   let k = k + 1
 end
 
@@ -74,25 +82,25 @@ while k < rises
   let k = k + 1
 end
 
-* settled vc at the rise phase: mean of the last 16 rises, its halves within 0.1 mV
 let failed = 0
 if t_release <= 0
   echo "Error: preset was never released"
   let failed = 1
 end
-if release_index < 0
-  echo "Error: no clk rise before the preset release"
+if release_index < 1
+  echo "Error: no whole clk period in preset before the release"
   let failed = 1
 end
-if rises - release_index < 40
-  echo "Error: fewer than 40 clk rises after the preset release"
+if cycles - release_index < 40
+  echo "Error: fewer than 40 clk periods after the preset release"
   let failed = 1
 end
+* settled vc: mean of the last 16 periods' means, its two halves within 0.1 mV
 if failed = 0
   let vc_late = 0
   let vc_early = 0
-  let k = rises - 16
-  while k < rises - 8
+  let k = cycles - 16
+  while k < cycles - 8
     let vc_early = vc_early + vc_at[k]/8
     let vc_late = vc_late + vc_at[k + 8]/8
     let k = k + 1
@@ -100,29 +108,31 @@ if failed = 0
   let vc_settled = 0.5*(vc_early + vc_late)
   let vc_drift_mv = 1000*(vc_late - vc_early)
   if abs(vc_drift_mv) > 0.1
-    echo "Error: vc still moves by $&vc_drift_mv mV over the last 16 rises"
+    echo "Error: vc still moves by $&vc_drift_mv mV over the last 16 clk periods"
     let failed = 1
   end
 end
 
-* step at the release rise, and the loop's response to it: overshoot against the step, and
-* decay per cycle from the first rise after release to the last one still above the floor
+* step at release: vc over the last whole period in preset (vpre) against the settled vc; then
+* the loop's response to it, period by period: overshoot against the step, and decay per cycle
+* from the first period after release to the last one still above the floor
 if failed = 0
   let error_mv = 1000*(vc_at - vc_settled)
-  let step_mv = error_mv[release_index]
+  let step_mv = error_mv[release_index - 1]
   let step_sign = 1
   if step_mv < 0
     let step_sign = -1
   end
-  let floor_mv = 0.02*abs(step_mv)
-  if floor_mv < 0.2
-    let floor_mv = 0.2
+  * floor: 0.2% of the step, not under 10 uV (period means repeat to about 1 uV once settled)
+  let floor_mv = 0.002*abs(step_mv)
+  if floor_mv < 0.01
+    let floor_mv = 0.01
   end
-  let first = release_index + 1
+  let first = release_index
   let last = first
   let overshoot_mv = 0
   let k = first
-  while k < rises
+  while k < cycles
     if abs(error_mv[k]) >= floor_mv
       let last = k
     end
@@ -135,7 +145,7 @@ if failed = 0
     echo "Error: the step at release, $&step_mv mV, is too small to read the loop's decay"
   else
     let vc_step_mv = step_mv
-    let vc_release_v = vc_at[release_index]
+    let vc_release_v = vc_at[release_index - 1]
     let vc_settled_v = vc_settled
     let overshoot_pct = 100*overshoot_mv/abs(step_mv)
     let decay_per_cycle = exp(ln(abs(error_mv[last])/abs(error_mv[first]))/(last - first))

@@ -25,7 +25,7 @@
 # Half-cell (xschem/ft_halfcell.sch): timing resistor segments, fixed and binary MIM units
 set HC_NR   12            ;# res_high_po segments per half-cell
 set HC_LR   88.1         ;# length of one segment, um (0.35 um wide)
-set HC_NCF  32           ;# fixed MIM units per half-cell, bottom plate on vssa
+set HC_NCF  21           ;# fixed MIM units per half-cell, bottom plate on vssa
 set HC_NCB  {1 2 4 8 16 32}   ;# binary MIM units on bot0..bot5, switched by t0..t5
 set HC_WC   5.09         ;# MIM unit side, um
 set HC_COLS 24           ;# MIM columns of the half-cell array, a multiple of 4 (ABBA)
@@ -35,13 +35,15 @@ set R1_L    88.1
 set C1_N    4            ;# C1 plates
 set C1_W    22.2
 # Divider (xschem/ft_vref_div.sch): its chain from the header's drain to vssa, as node, kind and
-# count of segments, node, ...; G res_generic_po strips, T timing segments (res_high_po 0.35 um),
+# count of segments, node, ...; G res_generic_po strips, U and T timing-film segments (res_high_po
+# 0.35 um) above and below vpre,
 # B short res_high_po segments, stacked in columns
-set DV_CHAIN {head G 20 top20 T 1 vpre T 1 low0 G 10 vref B 163 vssa}
+set DV_CHAIN {head G 21 top21 U 1 vpre T 1 low0 G 9 vref B 163 vssa}
 set DV_WG   1.0
 set DV_LG   117.3
-set DV_LT   88.1
-set DV_LB   0.5
+set DV_LT   80.5         ;# timing-film segment below vpre
+set DV_LU   95.7         ;# and above it
+set DV_LB   0.51
 set DV_BCOL 20           ;# B segments stacked in one column
 # Averaging amplifier (xschem/ft_vaf_amp.sch): compensation MIM, source and zero resistors
 set AMP_WC  25
@@ -413,7 +415,8 @@ blk div {vref vref vpre vpre}
 set gp sky130_fd_pr__res_generic_po
 set kinds [dict create \
     G [list $gp [list w $DV_WG l $DV_LG]] \
-    T [list $hr [list l $DV_LT]] ]
+    T [list $hr [list l $DV_LT]] \
+    U [list $hr [list l $DV_LU]] ]
 set strips {}; set cols {}
 set from [n [lindex $DV_CHAIN 0]]
 set k 0

@@ -35,9 +35,11 @@ C {lab_pin.sym} 420 -130 0 0 {name=l8 lab=out}
 C {lab_pin.sym} 380 -100 0 0 {name=l9 lab=rst}
 C {lab_pin.sym} 420 -70 0 0 {name=l10 lab=vssa}
 C {lab_pin.sym} 420 -100 0 0 {name=l11 lab=vssa}
-T {fixed array: 32 units of 55 fF (5.09 um square), 1.76 pF, so C(63)/C(0) = 95/32
-covers the resistor grid with MIM and poly at their corners} 40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:32] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
+T {fixed array: 21 units of 55 fF (5.09 um square), 1.16 pF. The drawn core adds about
+0.6 pF at code 0 (ramp wiring, unit plates, the floating bottoms of the off groups) and 0.4 pF
+at code 63, so the extracted periods at codes 0 and 63 match the 32-unit schematic's
+(make trim-extremes on the extracted core)} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:21] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l12 lab=out}
 C {lab_pin.sym} 0 130 0 0 {name=l13 lab=vssa}
 T {trim array: binary units, each bottom plate switched to vssa} 40 200 0 0 0.2 0.2 {}
