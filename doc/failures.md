@@ -132,3 +132,70 @@ vx and vc were clamped low, so the new lvt preset switches stood across the whol
 Fix: the divider is gated at its head by a pfet_01v8 W/L 40/0.35 in four fingers,
 and its taps sit at vssa when off, with no voltage across the
 preset switches (ft_vref_div, commit 65c24ce).
+
+## Trim range short of the resistor and MIM grid
+Cause: the divider's bottom was 58% res_high_po body against a res_generic_po top, so alpha
+followed the body sheet in the same direction as R (period exponent 1.50 to the body sheet),
+while the grid moves heads and res_generic_po the other way: a span of 2.03 against a spread of
+about 3.3 (review finding D4; sensitivity runs of scripts/trim_extremes.py at tt, code 32).
+Fix: a bottom of 163 minimum-length res_high_po segments (heads about half of it), one
+timing-film segment on each side of vpre (body exponent 1.01), and the fixed array cut with R
+raised to 12 segments: span 2.80 on the schematic (make trim-extremes, schematic core, before
+drawing). The trim runs also showed that the kit's ss and ff transistor files move every poly
+width (a 0.35 um body by 3.4%); the extremes use each corner's own files, and the sensitivity
+table gives poly CD apart.
+
+## Trim runs built from a half-edited design
+Cause: each run of the first trim script copied the netlists when it started, while the
+schematics were being edited between runs. Fix: the script copies the netlists once, before its
+first run.
+
+## The drawn core runs 13 to 30% slower than its schematic
+Cause: the extracted core (signoff extract signoff/ft_osc_core.toml, capacitance only) put about
+380 fF on each ramp node (about 150 fF of it the MIM units' own plates and contacts), and the
+bottom plates of the switched-off trim groups float on 11 to 204 fF each, which adds in series
+to the ramp at low codes. At tt the periods were 5.72, 9.55 and 13.21 us at codes 0, 32 and 63
+against 4.39, 8.41 and 12.31 us on the schematic (scripts/trim_extremes.py --core extracted
+--only tt_code0,tt_code32,tt_code63), a span of 2.31 against 2.80.
+Fix: 21 fixed units per half-cell in place of 32: 4.22, 8.05 and 11.71 us, span 2.78, the same
+run on the redrawn core. The trim record is now made on the extracted core.
+
+## Preset tap off the drawn core's settled vc
+Cause: the tap was set to the schematic's settled vc (0.650 vdda); the drawn core settles at
+0.631 vdda at tt and ss_cold and 0.624 at ff_hot, so vc stepped 17, 14 and 30 mV at release
+(wakeup at tt, ss_cold, ff_hot, extracted core). One res_generic_po segment moves the tap by
+0.0096 vdda, too coarse for a 10 mV window over the three corners.
+Fix: one segment moved from below the tap to above it, and the two timing-film segments beside
+the tap split 95.7 um above and 80.5 um below (176.2 together, so alpha is unchanged): steps of
+-6.0, -7.9 and +5.1 mV. A tap 1.7 mV higher gave -4.5 mV at tt with 43% overshoot, because vc
+jumps about +6 mV on release; the tap therefore sits below tt's settled vc by more than that jump.
+
+## Wake-up bench read vc at a clk rise
+Cause: vc read at each clk rise moved by up to 1 mV from rise to rise in a five-rise pattern on
+the extracted core, the phase of the 50 ns time step against the rise, so the bench's 0.1 mV
+settle check failed on a settled loop. Its decay floor of 0.2 mV also made a well-matched preset
+an error ("too small to read the loop's decay").
+Fix: vc's mean over each clk period, and a floor of 0.2% of the step, not under 10 uV.
+
+## Divider segments under Magic's minimum
+Cause: the kit generator draws res_high_po_0p35 at l = 0.5 with a body 0.34 um long, which Magic's
+P+poly.1a rule refuses (163 errors). Fix: l = 0.51 um in the schematic and the layout script.
+
+## Simulation time of the core benches
+Cause: an XSPICE counter that released the preset in a core deck made the transient about 230
+times slower (82 s against 0.35 s for 3 us), and the kit-cell logic in the core's netlist, even
+held static, about 28 times slower. Fix: the settle loop releases the preset by altering a PWL
+source; the supply bench is two decks (vdda from the core with the logic as RTL, vccd from the
+kit-cell logic alone on the core's settled clock edges, every edge resolved with chgtol = 1e-16
+and trtol = 1, without which vccd read 9% high); standby simulates the logic as RTL.
+
+## Layout slips found by DRC, LVS and extraction
+- Magic's `load` read back the top cell of the previous run, so old vias stayed under new ones:
+  the script empties build/layout first.
+- Magic's GDS adds 0.05 um of metal1 round every via1: at L = 0.15 the source and drain pads came
+  0.08 um apart; metal1 legs now run to staggered vias below each device.
+- With one riser band far to the left, switch and logic nets carried about 150 fF and the mux
+  switched late (a first drop reading of about 1 V); a metal2 jog near each net's pins brought
+  them to 5 to 60 fF.
+- The ramps' tracks ran side by side with 47 fF between ra and rb; an empty track each side of
+  the quiet nets brought it to 34.5 fF.
