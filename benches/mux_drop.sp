@@ -50,20 +50,30 @@ if vc_move_mv > 1
   echo Error: vc still moving by more than 1 mV a cycle
 end
 
-* each phase from 2% after its edge, clear of the break-before-make and the charge
-* that vosc shares with the fresh cell, to 1% before the next edge
+* each phase over its ramp: from where the cell's ramp passes 5% of its top, clear of the
+* break-before-make (at ss, -40 C the mux makes up to 60 ns after clk, 2% of a short phase), to
+* 1% of the phase before the top, where its comparator trips and the cell is reset
 let guard_b = t_fall - t_rise
 let guard_a = t_next - t_fall
-let from_b = t_rise + 0.02*guard_b
-let to_b = t_fall - 0.01*guard_b
-let from_a = t_fall + 0.02*guard_a
-let to_a = t_next - 0.01*guard_a
+let end_b = t_fall + 0.3*guard_a
+let end_a = t_next + 0.3*guard_b
+meas tran top_at_b max_at v(xcore.rb) from=$&t_rise to=$&end_b
+meas tran top_at_a max_at v(xcore.ra) from=$&t_fall to=$&end_a
+meas tran top_b max v(xcore.rb) from=$&t_rise to=$&end_b
+meas tran top_a max v(xcore.ra) from=$&t_fall to=$&end_a
+let low_b = 0.05*top_b
+let low_a = 0.05*top_a
+meas tran from_b when v(xcore.rb)=$&low_b rise=1 td=$&t_rise
+meas tran from_a when v(xcore.ra)=$&low_a rise=1 td=$&t_fall
+let to_b = top_at_b - 0.01*guard_b
+let to_a = top_at_a - 0.01*guard_a
+if to_b < from_b + 0.5*guard_b or to_a < from_a + 0.5*guard_a
+  echo Error: a ramp does not span its phase
+end
 let drop_b = abs(v(xcore.rb) - v(xcore.vosc))
 let drop_a = abs(v(xcore.ra) - v(xcore.vosc))
 meas tran peak_b max drop_b from=$&from_b to=$&to_b
 meas tran peak_a max drop_a from=$&from_a to=$&to_a
-meas tran top_b max v(xcore.rb) from=$&from_b to=$&to_b
-meas tran top_a max v(xcore.ra) from=$&from_a to=$&to_a
 
 let drop_mv = 1000*peak_a
 print drop_mv

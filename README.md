@@ -98,12 +98,20 @@ make demo     # the whole macro at typical: wake-up and Vsync blocking, as decis
 make check    # tests of the project's own code, then the sign-off of every configuration
 ```
 
+Records too long for CI are make targets, run by hand, whose results are committed:
+`make trim-extremes` (the trim range at the ends of row 3's grid, on the extracted core:
+doc/trim_extremes.md) and `make crossings` (each block's shortest bench at the crossings of the
+supply, temperature, process and passive ranges, and with vdda and vccd apart: doc/crossings.md).
+
 `signoff` is a tool the project needs: it is the project's sign-off, and it runs the benches at
 each corner and holds every figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
 open items in `signoff/pending`.
 
-`make netlist` writes the leaf cells' SPICE from their xschem schematics. `make logic`
+`make netlist` writes the leaf cells' SPICE from their xschem schematics. `make layout` draws the
+oscillator core with one Magic script of the kit's device generators (layout/ft_osc_core.tcl);
+signoff/ft_osc_core.toml checks its DRC and LVS and simulates it extracted, and every bench of
+signoff/frame_timer.toml that holds the core simulates that extracted netlist. `make logic`
 synthesises the frame logic with Yosys onto sky130_fd_sc_hd cells and writes it as a SPICE
 netlist of kit cells, which the supply and standby benches simulate on transistors. It also
 builds the RTL, with the frame bench's Vsync source and checker, into d_cosim libraries with
@@ -115,9 +123,11 @@ Verilator, which the frame and wakeup benches co-simulate with the transistor-le
 |---|---|
 | xschem/ | leaf cells: ft_halfcell, ft_comparator, ft_vaf_amp, ft_vref_div, ft_bias, ft_osc_switch |
 | spice/ | hand-written levels above them: ft_osc_core, frame_timer |
+| layout/ | the oscillator core's layout script (Magic, kit generators and straight wires) |
+| crossings/ | the corners of the crossings run (make crossings) |
 | rtl/ | frame_logic.sv |
-| scripts/ | logic synthesis and its SPICE writer |
+| scripts/ | logic synthesis and its SPICE writer, the trim-extremes and crossings records, the layout plot |
 | benches/ | ngspice decks, one for each row, and the frame bench's Vsync source and checker |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the two configurations (the macro, and the drawn core), the locked limits and the list of open items |
 | tests/ | tests of the project's own scripts and logic, and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the trim-extremes and crossings records, the drawn core's plot |

@@ -199,3 +199,13 @@ and trtol = 1, without which vccd read 9% high); standby simulates the logic as 
   them to 5 to 60 fF.
 - The ramps' tracks ran side by side with 47 fF between ra and rb; an empty track each side of
   the quiet nets brought it to 34.5 fF.
+
+## mux_drop window took in the break-before-make at a short period
+Cause: the crossings run (ss, -40 C, 1.7 V, res and cap low) gave 1022 mV across the mux. The
+waveform showed the mux making 61 ns after the clk edge there, while the deck's window started 2%
+of a phase (56 ns) after it; until the mux makes, vosc floats near the last ramp's top. The
+mux over the ramp was fine.
+Fix: the window runs over each ramp, from where it passes 5% of its top to 1% of a phase before
+its top: 0.172 mV at that crossing, 0.116, 0.125 and 0.171 mV at tt, ss_cold and ff_hot (signoff
+sim, extracted core, commit after 7d10160). The make delay itself moves vc with gate speed
+against the period, the cause of the preset step's misses at the crossings (signoff/pending).
