@@ -118,8 +118,9 @@ crossings: netlist logic layout
 	  'b=$${1%%:*}; c=$${1#*:}; d=build/crossings/$$b.$$c; mkdir -p $$d; \
 	   signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 --out $$d/sim > $$d/out.txt 2>&1; \
 	   echo $$? > $$d/rc' _ {}
-	python3 scripts/crossings_doc.py build/crossings $(CROSS_RUNS) > doc/crossings.md
-	@grep -A30 '^## Runs that failed' doc/crossings.md
+	CROSS_COMMIT=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes') \
+	  python3 scripts/crossings_doc.py build/crossings $(CROSS_RUNS) > doc/crossings.md
+	@sed -n '/^## Runs that ended/,$$p' doc/crossings.md
 
 clean:
 	rm -rf build/xschem build/logic build/signoff build/layout

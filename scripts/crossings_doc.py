@@ -7,6 +7,7 @@ A run with no exit status, a non-zero one, or no values is written down as faile
 """
 
 import csv
+import re
 import os
 import sys
 import tomllib
@@ -34,6 +35,7 @@ def read_run(folder):
 
 def main():
     build = sys.argv[1]
+    commit = os.environ.get("CROSS_COMMIT", "not given")
     with open("crossings/crossings.toml", "rb") as stream:
         corners = {c["name"]: c for c in tomllib.load(stream)["corner"]}
     runs = sys.argv[2:]
@@ -45,6 +47,7 @@ def main():
         "--samples 0`, on the leaf cells' schematics and, where the core is drawn and its layout",
         "key set, on its extracted netlist (each run's line says which). The corners are defined in",
         "crossings/crossings.toml; CI's three corners (tt, ss_cold, ff_hot) are not repeated here.",
+        f"The runs were made on commit {commit}.",
         "",
         "| corner | conditions |",
         "|---|---|",
@@ -61,13 +64,13 @@ def main():
         ok = rc == "0" and values
         if not ok:
             failed.append(run)
-        missed += [f"{run}: {row}" for row in rows if ", met " not in row]
+        missed += [f"{run}: {row}" for row in rows if not re.search(r", met( on the schematic)?:", row)]
         judged = "; ".join(rows) if rows else "no row judged"
         out.append(f"| {bench} | {corner} | {rc} | {judged} |")
         details.append(f"- {bench} at {corner}: " + ("; ".join(figures) if figures else
                        "no figures printed; last lines: " + " / ".join(lines[-3:])))
     out += ["", "## Figures printed by each run", ""] + details
-    out += ["", "## Runs that failed or judged nothing", ""]
+    out += ["", "## Runs that ended non-zero or judged nothing (a row missed, or the run failed)", ""]
     out += [f"- {run}" for run in failed] or ["- none"]
     out += ["", "## Rows not met", ""]
     out += [f"- {row}" for row in missed] or ["- none"]

@@ -11,7 +11,7 @@ module logic_stim_top;
     reg clk = 1'b0;
     reg por_n = 1'b1;
     reg started = 1'b0;
-    wire [9:0] drive;
+    wire [10:0] drive;
     wire vsync_out, tick_out, en_a, preset;
 
     integer passed_checks = 0;
@@ -27,7 +27,7 @@ module logic_stim_top;
 
     always #(HALF_PERIOD_NS) clk = ~clk;
 
-    frame_stim #(.WATCHDOG_NS(5.0e6)) stimulus (
+    frame_stim stimulus (
         .sense({vsync_out, clk}),
         .drive(drive)
     );
@@ -152,6 +152,7 @@ module logic_stim_top;
         #100.0 por_n = 1'b1;
         repeat (CYCLES) @(posedge clk);
         #100.0;
+        check(drive[10] === 1'b1, "frame sequence finished");
         check(drive[9:2] === 8'd0, "frame stimulus errors");
         check(unknown == 0, "no unknown output after reset");
         check(wakes == 2 && preset_wrong == 0, "preset released on edge 8");
