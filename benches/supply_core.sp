@@ -1,7 +1,7 @@
 * supply_core: vdda current and its excursion, core with the frame logic as RTL, vdda fed through 10 Ohm, code 32
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@ROOT@/spice/ft_osc_core.spice"
+* the core comes in @NETLIST@: the drawn core as extracted, listed in the bench's cell
 .option method=gear klu
 
 vsa vdda_src 0 {vdd}
@@ -56,8 +56,14 @@ if agreed = 1
   let vdda_level = v(vdda_src)[0]
   let clk_low = 0.1*vdda_level
   let clk_high = 0.9*vdda_level
-  meas tran clk_rise trig v(clk) val=$&clk_low rise=8 targ v(clk) val=$&clk_high rise=8
-  meas tran clk_fall trig v(clk) val=$&clk_high fall=8 targ v(clk) val=$&clk_low fall=8
+  * the first whole edges a quarter period into the settled window (which starts at a clk rise,
+  * mid-edge), so that neither a part edge nor a glitch before it shifts the count
+  let edge_from = window_start + 0.25*settled_period
+  meas tran clk_rise trig v(clk) val=$&clk_low td=$&edge_from rise=1 targ v(clk) val=$&clk_high td=$&edge_from rise=1
+  meas tran clk_fall trig v(clk) val=$&clk_high td=$&edge_from fall=1 targ v(clk) val=$&clk_low td=$&edge_from fall=1
+  if clk_rise <= 0 or clk_rise > 1u or clk_fall <= 0 or clk_fall > 1u
+    echo "Error: clk edges of $&clk_rise s and $&clk_fall s are not single edges"
+  end
   let vdda_ua = 1e6*idda_avg
   let ibias_ua = 1e6*ibin_avg
   let excursion_ua = 1e6*(idda_max - idda_avg)
