@@ -32,36 +32,55 @@ while the window is open reaches `vsync_out`, whole.
 
 Each half-cell charges from 0 V through its timing resistor R while the other is reset. The
 charging cell's node is also the input of the averaging integrator (R1 = 5 R into the virtual
-ground at vref, C1 = 6 pF), which moves the comparators' threshold vc until the average of the
+ground at vref, C1 = 4 pF), which moves the comparators' threshold vc until the average of the
 ramp equals vref. The half-period then depends only on R, C and the ratio alpha = vref/vdda, so
 neither supply nor comparator delay enters the period to first order. The divider's two poly
 materials give alpha a temperature coefficient that cancels most of the timing resistor's.
 
 ## Results
 
-Typical corner (tt, 1.8 V, 27 C) unless a corner is named; schematic with estimated wire loads.
-Every figure comes from the `signoff` bench named beside it, in the CI run (`make check` on a
-clean clone) of commit 4979cad on 2026-12-25; doc/signoff_results.md is that run's table. The core is not drawn yet, so no
-figure is from an extracted layout. In the frame and wakeup benches the core is transistors and
-the frame logic is its RTL, co-simulated in Verilator; the logic's kit-cell netlist is simulated
-on transistors in the supply and standby benches.
+Every figure below comes from the CI run (`.ci/run`, that is `make check`, on a clean clone with
+an empty HOME) of commit 7d4c22a on 2026-12-25, unless another run is named; doc/signoff_results.md
+holds that run's two tables as signoff wrote them. The oscillator core is drawn
+(layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png): its DRC is clean, its LVS matches, and every
+bench that holds the core simulates its extracted netlist (capacitance only), marked "extracted"
+below. The amplifier benches hold the amplifier with the divider, the bias and copies of the
+core's R1 and C1 devices, from their schematics. In the frame, wakeup and supply benches the frame
+logic is its RTL, co-simulated in Verilator; the supply bench takes the logic's vccd current from
+its kit-cell netlist on transistors, clocked by the core's settled clock. Corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C, res and cap low).
 
-| quantity | value | limit | run |
-|---|---|---|---|
-| frame limit at the chosen code (model) | not built yet | 8.0 to 9.0 Hz | trim model (pending) |
-| period, code 32 | 7.833 us | | core_supply, tt |
-| period, code 0 | 5.142 us | | frame, tt |
-| code for the highest limit not above 8.6 Hz | 24 (8.52 Hz; code 23 gives 8.62 Hz) | window 19 to 25 | interpolated between the two periods above, with 2^14 + 3 cycles an interval |
-| enabled supply current, both supplies and ibias | 11.27 uA | at most 25 uA | supply, tt |
-| disabled analog current, en = 0 and pd = 1 | 0.16 nA (8.8 nA at ff_hot) | at most 300 nA | standby |
-| wake-up, from en to within 1% | 93.6 us (164.7 at ss_cold, 81.0 at ff_hot) | at most 500 us | wakeup |
-| vdda current excursion from its average, 10 Ohm feed | 41.6 uA | at most 100 uA | supply, tt |
-| period change, 1.7 and 1.9 V against 1.8 V | +0.050%, +0.001% (worst: +0.91% at ss_cold, 1.7 V) | within 1% | core_supply |
-| period change, -40 C and 100 C against 27 C | +0.98%, +0.50% (worst: +1.87% at ss_cold, -40 C) | within 2.5% (stretch 1.5%) | core_temp |
-| the same two under mismatch, 8 fixed-seed samples at tt | at most 0.10% and 1.09% | within 1% and 2.5% | core_supply, core_temp |
-| wrong Vsync decisions over wake-up and the frame sequence | 0 (also at ss_cold and ff_hot) | 0 | frame |
-| averaging loop phase margin, DC gain | 69.9 deg, 95.2 dB | at least 45 deg, 70 dB | amp_loop, tt |
-| averaging amplifier input noise at 100 Hz | 296 nV/rtHz | stretch: at most 1000 | amp_noise, tt |
+| row | limit | worst figure | where | netlist | bench |
+|---|---|---|---|---|---|
+| 1 supply drift, 1.7 and 1.9 V against 1.8 V, code 32 | within 1% | -0.235% | ff_hot | extracted | core_supply |
+| 1 the same, 8 fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted | core_supply |
+| 2 temperature drift, -40 and 100 C against 27 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% | ff_hot | extracted | core_temp |
+| 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.275% | tt, sample 4 | extracted | core_temp |
+| 3 frame limit after trim over the grid | 8.0 to 9.0 Hz | not built (the model's, next issue) | | | trim_model |
+| model against the extracted core | within 1% | not built | | | trim_model |
+| 4 enabled current, both supplies and ibias | at most 25 uA (tt) | 11.08 uA | tt | extracted core, kit-cell logic | supply |
+| 5 disabled analog current (reset, and off from running by en, pd, por_n) | at most 300 nA | 8.64 nA | ff_hot | extracted | standby |
+| 6 wake-up, en to every period within 1% | at most 500 us | 62.8 us | ff_hot | extracted | wakeup |
+| 7 vdda current excursion, 10 Ohm feed | at most 100 uA | 67.0 uA (40.4 on the schematic core) | tt | extracted core, RTL logic | supply |
+| amplifier input noise at 100 Hz (stretch) | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
+| wrong Vsync decisions, wake-up and three frames | 0 | 0 at every corner | | extracted | frame |
+| averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
+| logic bench, flow slack, flow violations | | not built (next issue) | | | |
+| own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.171 mV | ff_hot | extracted (both configurations) | mux_drop |
+| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted | wakeup |
+| own: overshoot after release, of the step | at most 20% | 9.9% | tt | extracted | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.775 | ss_cold | extracted | wakeup |
+| drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
+
+Other figures, at tt on the extracted core unless named: period 4.217 us at code 0, 8.050 us at
+code 32 and 11.712 us at code 63; 8.6 Hz falls near code 24; the trim range covers row 3's grid
+with +22.9% margin at its slow end and +9.2% at its fast end after drift and a trim step (+20.9%
+and +6.0% with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit
+76f224b). At the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e)
+every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six of the
+eight crossings (open in signoff/pending). CI took 929 s of wall time on 8 cores and
+80.9 ngspice CPU-minutes, as .ci/run printed.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.

@@ -13,13 +13,13 @@ the plan, the reason and the run that showed it are given at the end.
 | R2 | a 1 us Vsync was lost at the crossing; a long one held open shut | high | sticky passed flag set by the resampled pass, synchronised by two flops, cleared from the clk domain after the divider restarts | frame bench: a 1 us pulse and one of 2^4 + 8 cycles | shown (frame bench, 0 errors at every corner) |
 | R3 | the pass flop was clocked and released by the same edge | high | pass is clocked by vsync_in delayed 1.85 ns and cleared by vsync_in itself | delays measured in a transistor smoke deck of the netlist at tt (vs_d1 1.85 ns, vs_d2 10.07 ns); recovery slack needs the flow | flow not built (pending) |
 | R4 | a Vsync at open's rising edge could pass twice or as a runt | high | pass resampled by vsync_in delayed 10 ns; the resampled flop gates vsync_out and sets passed | frame bench: one Vsync starts on the clk edge on which open rises; at most one whole pass is allowed | shown (it passed, with no runt, at tt) |
-| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench prints vc at release and the step to its settled value | shown (-22 mV at tt, +192 mV at ss_cold, where the vpre tap sits further from the settled vc; settled in 93.6 us at tt and 164.7 us at ss_cold) |
+| R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench: vc's mean over the last clk period in preset against its settled mean (own row wakeup_vc_step, within 10 mV) | shown. Correction: the 192 mV step at ss_cold that this row once put on the vpre tap came from the preset switch, which sat in the mux's dead zone (D3); with lvt switches and the tap set on the drawn core the step is -6.0, -7.9 and +5.1 mV at tt, ss_cold and ff_hot (signoff sim ... wakeup, extracted core, commit 7d10160) |
 | R6 | Vsyncs placed in time landed on decision edges by chance | medium | the frame stimulus counts clk edges and keeps each Vsync 2 cycles from every decision edge | frame bench at every corner; tests/logic_stim_test.sh | shown |
 | R7 | trim budget stacked on the corners' own res and cap | high | absolute grid in the trim model | frame_limit | model not built (pending) |
 | R8 | the timing equation left out R1's load and the dead time | medium | the mux moves on the same latch edge as the charge switches, breaking 1 ns before it makes; the model is to carry a fixed-time term | model_agreement | model not built (pending) |
 | R9 | the amplifier benches had no DC operating point | high | a DC-only path from vc to vx with a (vpre - vref) source holds vc at its running level; the bench fails outside 0.55 to 0.75 vdda | amp_loop and amp_noise print vc_op (1.187 V at tt) | shown |
-| R10 | a long-L header in the divider moved alpha with supply | high | nfet_01v8 footer W/L 10/0.5, 213 Ohm at tt and 305 Ohm at worst | core_supply at every corner | shown (worst +0.91% at ss_cold) |
-| R11 | CI could not fit its time | medium | run lengths by cycle count, reltol 1e-4 only in the core decks, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | open: 110.3 CPU-minutes in the CI run of 2026-12-25 (listed as ci_time) |
+| R10 | a long-L header in the divider moved alpha with supply | high | a pfet_01v8 header W/L 40/0.35 in four fingers, which also puts the off divider at vssa (commit 65c24ce; it replaced an nfet footer of 10/0.5) | core_supply at every corner | shown (rows supply_drift and supply_drift_mismatch; figures in the README's results table) |
+| R11 | CI could not fit its time | medium | run lengths by cycle count, core decks that stop once settled and a preset that works, the supply bench's kit-cell logic in a deck of its own, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | shown: 80.9 ngspice CPU-minutes and 929 s of wall time on 8 cores in the CI run of commit 7d4c22a, against 150 and 30 minutes |
 
 ## Cases of the second reading
 
@@ -29,6 +29,24 @@ the plan, the reason and the run that showed it are given at the end.
 | 2 | a part powered up with en = 1 and pd = 0 was never reset | a chip power-on reset input por_n forces off; the free-running divider also sets open within one interval from any state | a start from random flop states belongs to the logic bench | fixed; its test is not built yet (listed under logic_bench) |
 | 3 | row 3 judged at one supply and temperature per process corner | each grid point is to be trimmed at 27 C and 1.8 V and judged at its worst over 1.7 to 1.9 V and -40 to 100 C | frame_limit | not built yet (the rule is in the pending reason) |
 | 4 | the grid moved the timing resistor but not the divider of the same film | R, R1 and the divider's res_high_po bodies are to move together, res_generic_po staying at the corner; the divider's own alpha also moves -3.1% and +3.2% with the poly width at the ss and ff corners (block deck of ft_vref_div), which the trim range must absorb | frame_limit | not built yet (the rule is in the pending reason) |
+
+## Review of the first built circuit (D1 to D9)
+
+The review of the landed circuit (../shared/design-review.md) found nine faults. Each is listed
+with the fix that the design now carries, the run that shows it handled and its status.
+"CI run" is the clean-clone run of .ci/run named in the README's results table.
+
+| id | failing case | fix in the design | shown by | status |
+|---|---|---|---|---|
+| D1 | core benches read rows 1 and 2 on an unsettled loop | core_supply and core_temp stop at each clk rise and read the period only once two successive 16-period means agree within 0.02%, else print an error; the mismatch samples the same (benches/settle.inc) | core_supply, core_temp at every corner, 8 samples each for the mismatch rows | handled: in the CI run rows 1 and 2 are read settled on the extracted core: supply drift -0.235% worst (ff_hot), temperature drift +1.279% worst (ff_hot), mismatch samples -0.180% and +1.275% worst; each deck prints an error if no two 16-period means agree |
+| D2 | vosc mux dead zone at slow, cold, low supply | lvt mux devices, nfet 4/0.25 with pfet 10/0.35 | own row mux_drop (at most 1 mV, over a settled cycle) in both configurations, and at the four range crossings | handled: 0.103 to 0.171 mV over the three corners in the CI run (extracted core), 0.084 to 0.172 mV at the four range crossings |
+| D3 | vpre preset switch in the same dead zone | lvt preset switches (nfet 1/0.25, pfet 2/0.35); the off-state current kept under budget by a divider gated at its head, whose taps sit at vssa when off | own row wakeup_vc_step (within 10 mV); disabled_current from standby | handled at the three corners: step -7.9 mV worst (ss_cold), wake-up 62.8 us worst (ff_hot), disabled current 8.64 nA worst (ff_hot), CI run. Open at six of the eight crossings (-17.5 to +13.4 mV): listed in signoff/pending with its cause |
+| D4 | trim range short of row 3's grid once the divider's materials move with it | divider resized (heads-heavy bottom, one timing-film segment each side of vpre), R raised to 12 segments, fixed array cut (21 units on the drawn core) | make trim-extremes, on the extracted core: doc/trim_extremes.md | handled: code 0 at the slow extreme 10.29 Hz, code 63 at the fast extreme 8.09 Hz, margins +22.9% and +9.2% after drift and one trim step (+20.9% and +6.0% with the rows' full drift); row 3 itself is the model's (next issue) |
+| D5 | averaging loop's stability shown only with ideal neighbours | amp_loop and amp_noise take vref and the bias from ft_vref_div and ft_bias as transistors, and the comparators as vc's load; the release response is read in the whole core | locked amp_stability; own rows wakeup_overshoot (at most 20%) and wakeup_decay (at most 0.9 a cycle) | handled: phase margin 63.8 deg worst (ff_hot), overshoot 9.9% worst (tt), decay 0.775 a cycle worst (ss_cold), CI run; 64.7 to 77.5 deg at the range crossings |
+| D6 | frame bench's sequence nearly filled its run | the stimulus counts edges, with a watchdog at 133 + 25% edges and a finished bit; the run stops when the sequence ends, tstop from ss_cold with 25% margin; an unfinished sequence counts as errors | frame at every corner and at the eight crossings | handled: the sequence finishes with 0 errors at tt, ss_cold and ff_hot (CI run) and at all eight crossings; a run cut to 300 us printed 7 errors (bench run at tt while building it) |
+| D7 | off state measured only from power-up | standby runs the macro, then turns it off from a running oscillator by en, by pd and by por_n, and reads each state once clk, en_a and vc have fallen and the current has stopped moving | standby (row disabled_current: the worst of the four states) | handled: worst of the four off states 8.64 nA at ff_hot (CI run); 26.1 nA at ff_hot with vccd 1.7 V under vdda 1.9 V (crossings) |
+| D8 | amp benches simulated other device forms than the core's | benches/avg_rc.inc holds the core's R1 and C1 lines; tests/test_avg_rc.py fails if they differ | amp_loop, amp_noise; make unit | handled: make unit passes (CI run) |
+| D9 | vdda and vccd cross without level shifting, untested at unequal levels | no change needed where the runs pass | make crossings: wakeup, standby and frame at vdda 1.9 V with vccd 1.7 V and the reverse, at ss_cold and ff_hot (doc/crossings.md) | handled for function and current: 0 wrong decisions and at most 26.1 nA off at all four supply splits; vc's step misses at two of them (ss_cold with vdda 1.9 V, ff_hot with vdda 1.7 V) by the same amount as with vccd equal, so it follows vdda, not the crossing (signoff/pending) |
 
 ## Departures from the plan
 
@@ -44,12 +62,37 @@ the plan, the reason and the run that showed it are given at the end.
 - The amplifier's DC-only path is a 1 TH inductor with the (vpre - vref) source, not 1 TOhm: R1
   carries the offset current at DC, and 1 TOhm would multiply it by 2.8e5 onto vc.
 - The amplifier input pair and the comparator loads are pfet_01v8_lvt, for headroom at ss_cold.
-- The half-cells' charge switches and the preset switches' pfets are pfet_01v8_hvt, and the gates
-  of ft_osc_switch use L = 2 um, for the disabled current at ff_hot and the supply excursion.
-- The frame bench runs at code 0 (5.14 us at tt), so that the 133 clk edges of its sequence fit
-  in 0.8 ms.
+- The half-cells' charge switches are pfet_01v8_hvt, and the gates of ft_osc_switch use L = 2 um,
+  for the disabled current at ff_hot and the supply excursion. The vosc mux and the preset
+  switches are lvt (D2, D3); the divider's header keeps the off state's current down instead.
+- The frame bench runs at code 0 (4.22 us at tt on the drawn core), and stops when its sequence of
+  133 clk edges ends; its tstop, 1.05 ms, is the slow corner's sequence with 25% margin.
 - The frame and wakeup benches co-simulate the RTL of frame_logic (Verilator through d_cosim)
   with the core on transistors. On kit-cell transistors ngspice lost flop states unless every
   clock edge was resolved at a cost of about 45 CPU minutes a frame bench, and the Icarus
   co-simulation was voided by time reversals (doc/failures.md). The kit-cell netlist is simulated
-  on transistors in the supply and standby benches, and runs the frame sequence in Icarus.
+  on transistors in the supply bench's vccd deck, on the core's settled clock edges, and runs the
+  frame sequence in Icarus; standby simulates the logic as RTL, so its row is the analog supply's
+  current, as the specification's row 5 defines it.
+- Each half-cell holds 21 fixed MIM units of 55 fF (1.16 pF drawn; with the drawn core's wiring and
+  plate parasitics about 1.8 pF at code 0), not the specification's "about 3.5 pF fixed", and its
+  timing resistor is 12 segments (1.06 MOhm) in place of 8. Row 3's grid (res_high_po bodies of R,
+  R1 and the divider together at 0.8 to 1.2 of nominal, MIM low to high, heads, res_generic_po and
+  transistors at the opposite corner) spreads the settled period by about 2.3 at a fixed code;
+  covering that with drift and a trim step needs C(63)/C(0) near 2.8, which 63 units of 55 fF give
+  only over about 1.8 pF of fixed capacitance. The trim range is therefore 0.52 to 1.46 of the
+  period at code 32 (4.22 to 11.71 us at tt on the drawn core), wider than the specification's
+  "0.7 to 1.35 of nominal RC"; the nominal part trims near code 24. The frame limit's rows are
+  unchanged. Runs: make trim-extremes on the schematic before drawing (commit 3ec400e), then on
+  the extracted core (doc/trim_extremes.md).
+- The divider's bottom is 163 minimum-length res_high_po segments (0.51 um, heads about half of
+  each) and its top has one timing-film segment on each side of vpre, so that alpha moves less
+  with the film than R does (period exponent to the body sheet 1.01, from 1.50). Its temperature
+  cancellation is partial: the period at code 32 moves -0.37% at -40 C and +1.34% at 100 C on the
+  schematic (make trim-extremes, schematic core), inside row 2's 2.5%.
+- The trim range was set before drawing, as planned, and then centred again on the extracted
+  core: the drawn core's ramp wiring and plate parasitics lengthened the period by 13 to 30%
+  (doc/failures.md), so the fixed array went from 32 to 21 units and the vpre tap was moved to the
+  drawn core's settled vc.
+- The R1 and C1 of the integrator follow the timing resistor: R1 = 60 segments (5 R), C1 = four
+  22.2 um MIM plates (4.0 pF), so R1 C1 stays at about 21 us.

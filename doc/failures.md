@@ -209,3 +209,17 @@ Fix: the window runs over each ramp, from where it passes 5% of its top to 1% of
 its top: 0.172 mV at that crossing, 0.116, 0.125 and 0.171 mV at tt, ss_cold and ff_hot (signoff
 sim, extracted core, commit after 7d10160). The make delay itself moves vc with gate speed
 against the period, the cause of the preset step's misses at the crossings (signoff/pending).
+
+## Supply bench's clock edges on the drawn core
+Cause: moved onto the extracted core, the supply bench's vccd deck stopped: its clk edge times,
+read as the 8th crossing of 10% and of 90% of vdda from the start, came from different edges
+(8.1 us and -8.1 us), so the kit-cell logic's clock was wrong and its measures failed.
+Fix: the edges are read from a quarter period into the settled window, first crossing of each
+level, and the deck fails unless each is a single edge under 1 us: 12.1 ns rise and 7.7 ns
+fall at tt. The vdda current excursion on the drawn core is 67.0 uA at tt, against 40.4 uA on the
+schematic core (CI run of commit 7d4c22a), inside the 100 uA row.
+
+## Logic stimulus test left behind by the frame stimulus
+Cause: the frame stimulus moved from a time watchdog to an edge-count watchdog with a finished
+bit, and tests/logic_stim_top.sv still passed the old parameter: Icarus refused to elaborate.
+Fix: the test takes the stimulus's eleven-bit output and checks that the sequence finished.
