@@ -223,3 +223,16 @@ schematic core (CI run of commit 7d4c22a), inside the 100 uA row.
 Cause: the frame stimulus moved from a time watchdog to an edge-count watchdog with a finished
 bit, and tests/logic_stim_top.sv still passed the old parameter: Icarus refused to elaborate.
 Fix: the test takes the stimulus's eleven-bit output and checks that the sequence finished.
+
+## Preset step at the crossings: a shorter break in the mux (attempt, not kept)
+Cause sought: vc's step at preset release misses at six of the eight crossings (doc/crossings.md)
+because the settled vc runs from 0.620 to 0.635 vdda while the tap is a fixed fraction. The first
+suspect was the mux's break, up to 60 ns at ss, -40 C, while vosc floats near the last ramp's top.
+Attempt: the two delay inverters of each mux enable (MN19, MP19, MN20, MP20, MN24, MP24, MN25, MP25)
+at L = 0.5 instead of 2, about a quarter of the break. Wakeup on the extracted core (signoff sim at
+tt, ss_cold and ff_hot, and at four crossings): the settled vc ran from 0.623 to 0.637 vdda, a
+spread of 0.0137 against 0.0153, with the step -20.6 mV at ss, -40 C, 1.9 V. The break is not the
+main cause: vc follows the period (0.009 vdda lower with res and cap low at ss_cold, 0.007 higher
+with them high at ff_hot), that is the fixed-time part of each phase against its length, which a
+fixed tap cannot follow. Not kept: the design returned to L = 2. Two attempts are recorded now
+(the tap placement above, and this); the row stays open at the crossings in signoff/pending.
