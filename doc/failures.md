@@ -207,8 +207,7 @@ of a phase (56 ns) after it; until the mux makes, vosc floats near the last ramp
 mux over the ramp was fine.
 Fix: the window runs over each ramp, from where it passes 5% of its top to 1% of a phase before
 its top: 0.172 mV at that crossing, 0.116, 0.125 and 0.171 mV at tt, ss_cold and ff_hot (signoff
-sim, extracted core, commit after 7d10160). The make delay itself moves vc with gate speed
-against the period, the cause of the preset step's misses at the crossings (signoff/pending).
+sim, extracted core, commit after 7d10160).
 
 ## Supply bench's clock edges on the drawn core
 Cause: moved onto the extracted core, the supply bench's vccd deck stopped: its clk edge times,
