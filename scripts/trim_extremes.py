@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settled oscillator-core periods at the two extremes of the trim range, and the period's
-sensitivity to each material, from plain ngspice runs of the schematic core."""
+sensitivity to each material, from plain ngspice runs of the oscillator core: the drawn core as
+extracted (--core extracted, the default) or its schematic."""
 
 import argparse
 import concurrent.futures
@@ -11,6 +12,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the interpolated clk edges of the wake-up bench's script, shared so that both read a clock alike
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from periods import rising_edges  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 CELLS = ["ft_bias", "ft_vref_div", "ft_vaf_amp", "ft_comparator", "ft_halfcell", "ft_osc_switch"]
@@ -220,16 +226,6 @@ def read_wave(path):
     if len(times) < 2:
         raise ValueError(f"{path}: no waveform")
     return times, clk, vc
-
-
-def rising_edges(times, values, level):
-    edges = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after:
-            share = (level - before) / (after - before)
-            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return edges
 
 
 def settled_period(edges, release, window=WINDOW, tolerance=TOLERANCE):
