@@ -5,6 +5,7 @@ extracted (--core extracted, the default) or its schematic."""
 
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import os
 import re
@@ -47,23 +48,22 @@ ROW_SUPPLY = 0.01
 ROW_TEMP = 0.025
 
 
+@dataclasses.dataclass
 class Point:
     """One core run: transistor corner, res and cap files, and the factors applied to them."""
 
-    def __init__(self, name, process="tt", res="nom", cap="nom", body=None, heads=1.0, generic=1.0,
-                 mim=1.0, polycd=None, code=32, vdd=1.8, temp=27):
-        self.name = name
-        self.process = process
-        self.res = res
-        self.cap = cap
-        self.body = body
-        self.heads = heads
-        self.generic = generic
-        self.mim = mim
-        self.polycd = polycd
-        self.code = code
-        self.vdd = vdd
-        self.temp = temp
+    name: str
+    process: str = "tt"
+    res: str = "nom"
+    cap: str = "nom"
+    body: float | None = None
+    heads: float = 1.0
+    generic: float = 1.0
+    mim: float = 1.0
+    polycd: float | None = None
+    code: int = 32
+    vdd: float = 1.8
+    temp: float = 27
 
     def describe(self):
         words = [f"{self.process} transistors"]
