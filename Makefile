@@ -27,6 +27,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/ft_osc_core.gds
 
 build/layout/ft_osc_core.gds: layout/ft_osc_core.tcl
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "layout was not written"; exit 1; }
 	@tail -1 build/layout.log
