@@ -40,7 +40,7 @@ with the fix that the design now carries, the run that shows it handled and its 
 |---|---|---|---|---|
 | D1 | core benches read rows 1 and 2 on an unsettled loop | core_supply and core_temp stop at each clk rise and read the period only once two successive 16-period means agree within 0.02%, else print an error; the mismatch samples the same (benches/settle.inc) | core_supply, core_temp at every corner, 8 samples each for the mismatch rows | handled: in the CI run rows 1 and 2 are read settled on the extracted core: supply drift -0.235% worst (ff_hot), temperature drift +1.279% worst (ff_hot), mismatch samples -0.180% and +1.275% worst; each deck prints an error if no two 16-period means agree |
 | D2 | vosc mux dead zone at slow, cold, low supply | lvt mux devices, nfet 4/0.25 with pfet 10/0.35 | own row mux_drop (at most 1 mV, over a settled cycle) in both configurations, and at the four range crossings | handled: 0.103 to 0.171 mV over the three corners in the CI run (extracted core), 0.084 to 0.172 mV at the four range crossings |
-| D3 | vpre preset switch in the same dead zone | lvt preset switches (nfet 1/0.25, pfet 2/0.35); the off-state current kept under budget by a divider gated at its head, whose taps sit at vssa when off | own row wakeup_vc_step (within 10 mV); disabled_current from standby | handled at the three corners: step -7.9 mV worst (ss_cold), wake-up 62.8 us worst (ff_hot), disabled current 8.64 nA worst (ff_hot), CI run. Open at six of the eight crossings (-17.5 to +13.4 mV): listed in signoff/pending with its cause |
+| D3 | vpre preset switch in the same dead zone | lvt preset switches (nfet 1/0.25, pfet 2/0.35); the off-state current kept under budget by a divider gated at its head, whose taps sit at vssa when off | own row wakeup_vc_step (within 10 mV); disabled_current from standby | handled at the three corners: step -7.9 mV worst (ss_cold), wake-up 62.8 us worst (ff_hot), disabled current 8.64 nA worst (ff_hot), CI run. Open at six of the eight crossings (-17.5 to +13.4 mV): listed in signoff/pending with its cause after three recorded attempts (doc/failures.md) |
 | D4 | trim range short of row 3's grid once the divider's materials move with it | divider resized (heads-heavy bottom, one timing-film segment each side of vpre), R raised to 12 segments, fixed array cut (21 units on the drawn core) | make trim-extremes, on the extracted core: doc/trim_extremes.md | handled: code 0 at the slow extreme 10.29 Hz, code 63 at the fast extreme 8.09 Hz, margins +22.9% and +9.2% after drift and one trim step (+20.9% and +6.0% with the rows' full drift); row 3 itself is the model's (next issue) |
 | D5 | averaging loop's stability shown only with ideal neighbours | amp_loop and amp_noise take vref and the bias from ft_vref_div and ft_bias as transistors, and the comparators as vc's load; the release response is read in the whole core | locked amp_stability; own rows wakeup_overshoot (at most 20%) and wakeup_decay (at most 0.9 a cycle) | handled: phase margin 63.8 deg worst (ff_hot), overshoot 9.9% worst (tt), decay 0.775 a cycle worst (ss_cold), CI run; 64.7 to 77.5 deg at the range crossings |
 | D6 | frame bench's sequence nearly filled its run | the stimulus counts edges, with a watchdog at 133 + 25% edges and a finished bit; the run stops when the sequence ends, tstop from ss_cold with 25% margin; an unfinished sequence counts as errors | frame at every corner and at the eight crossings | handled: the sequence finishes with 0 errors at tt, ss_cold and ff_hot (CI run) and at all eight crossings; a run cut to 300 us printed 7 errors (bench run at tt while building it) |

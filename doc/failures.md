@@ -235,3 +235,21 @@ main cause: vc follows the period (0.009 vdda lower with res and cap low at ss_c
 with them high at ff_hot), that is the fixed-time part of each phase against its length, which a
 fixed tap cannot follow. Not kept: the design returned to L = 2. Two attempts are recorded now
 (the tap placement above, and this); the row stays open at the crossings in signoff/pending.
+
+## Preset step at the crossings: a fast loop phase before release (third attempt, not kept)
+Attempt: a preset that follows the period. The logic got a second output, fast, high for eight
+clk edges past preset's release (sixteen from wake); while it was high, the top plates of three of
+C1's four units went from vx to vref through lvt transmission gates (nfet 1/0.25, pfet 2/0.35), so
+the loop integrated on one unit at four times its gain and could find the period's own vc before
+the whole C1 returned. Runs: the wakeup deck at ss_rc_low and ss_cold_1v9 (crossings/crossings.toml)
+on the leaf schematics with these edits, and the same deck without them, outside the repository.
+Without them the schematic gives steps of -23.4 and -40.4 mV there (the drawn core: +13.4 and
+-17.5). With them, the period came within 0.02% (ss_rc_low, 4.732 us) and 0.06% (ss_cold_1v9,
+8.43 us) of its settled value in the eight fast cycles, while vc's period mean sat 59 and 50 mV
+above its settled mean, the larger ripple on one unit. When the three units came back, vc's error
+two periods later was +28 and +16 mV, decaying at 0.78 a cycle: worse than the fixed tap. With
+fast's fall retimed to the next comparator edge (an ideal XSPICE flop in the deck), +33 and +18 mV.
+So the integrator's state when the units return is not the normal loop's settled state; the
+cause of that difference was not traced further. Not kept. Three attempts are recorded for this
+row; it stays open at the crossings in signoff/pending with its best figure, -17.5 and +13.4 mV
+(doc/crossings.md), until the whole specification is built.
