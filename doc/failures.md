@@ -247,7 +247,8 @@ Without them the schematic gives steps of -23.4 and -40.4 mV there (the drawn co
 -17.5). With them, the period came within 0.02% (ss_rc_low, 4.732 us) and 0.06% (ss_cold_1v9,
 8.43 us) of its settled value in the eight fast cycles, while vc's period mean sat 59 and 50 mV
 above its settled mean, the larger ripple on one unit. When the three units came back, vc's error
-two periods later was +28 and +16 mV, decaying at 0.78 a cycle: worse than the fixed tap. With
+two periods later was +28 and +16 mV, decaying at 0.78 a cycle: outside 10 mV at both corners, and
+larger than the fixed tap's step at ss_rc_low. With
 fast's fall retimed to the next comparator edge (an ideal XSPICE flop in the deck), +33 and +18 mV.
 So the integrator's state when the units return is not the normal loop's settled state; the
 cause of that difference was not traced further. Not kept. Three attempts are recorded for this
