@@ -60,13 +60,9 @@ foreach change en_off pd_off por_off
   let now = time[points - 1]
   let edge_start = now + 10n
   let edge_end = now + 15n
-  if mode = 1
+  if mode < 3
     alter @ven[pwl] = [ 0 0 $&edge_start 0 $&edge_end $&vccd_level ]
-  end
-  if mode = 2
-    alter @ven[pwl] = [ 0 0 $&edge_start 0 $&edge_end $&vccd_level ]
-  end
-  if mode = 3
+  else
     alter @vpd[pwl] = [ 0 $&vccd_level $&edge_start $&vccd_level $&edge_end 0 ]
   end
   let rises = 0
@@ -113,14 +109,12 @@ foreach change en_off pd_off por_off
 end
 
 if defined = mode_count
-  let disabled_na = disabled[0]
-  print disabled_na
-  let disabled_na = disabled[1]
-  print disabled_na
-  let disabled_na = disabled[2]
-  print disabled_na
-  let disabled_na = disabled[3]
-  print disabled_na
+  let mode = 0
+  while mode < mode_count
+    let disabled_na = disabled[mode]
+    print disabled_na
+    let mode = mode + 1
+  end
 else
   echo "Error: $&defined of $&mode_count off states were defined"
 end
