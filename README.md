@@ -79,8 +79,8 @@ with +22.9% margin at its slow end and +9.2% at its fast end after drift and a t
 and +6.0% with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit
 76f224b). At the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e)
 every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six of the
-eight crossings (open in signoff/pending after three recorded attempts). CI took 1155 s of wall time on 8 cores and
-105.5 ngspice CPU-minutes, as .ci/run printed on a clean clone of commit 22db45f with an empty HOME.
+eight crossings (open in signoff/pending after three recorded attempts). CI took 1195 s of wall time on 8 cores and
+110.4 ngspice CPU-minutes, as .ci/run printed on a clean clone of commit 32ca8e9 with an empty HOME.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.

@@ -19,7 +19,7 @@ the plan, the reason and the run that showed it are given at the end.
 | R8 | the timing equation left out R1's load and the dead time | medium | the mux moves on the same latch edge as the charge switches, breaking 1 ns before it makes; the model is to carry a fixed-time term | model_agreement | model not built (pending) |
 | R9 | the amplifier benches had no DC operating point | high | a DC-only path from vc to vx with a (vpre - vref) source holds vc at its running level; the bench fails outside 0.55 to 0.75 vdda | amp_loop and amp_noise print vc_op (1.187 V at tt) | shown |
 | R10 | a long-L header in the divider moved alpha with supply | high | a pfet_01v8 header W/L 40/0.35 in four fingers, which also puts the off divider at vssa (commit 65c24ce; it replaced an nfet footer of 10/0.5) | core_supply at every corner | shown (rows supply_drift and supply_drift_mismatch; figures in the README's results table) |
-| R11 | CI could not fit its time | medium | run lengths by cycle count, core decks that stop once settled and a preset that works, the supply bench's kit-cell logic in a deck of its own, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | shown: 105.5 ngspice CPU-minutes and 1155 s of wall time on 8 cores in the CI run of commit 22db45f (80.9 and 929 s on 7d4c22a, with the same sign-off tables), against 150 and 30 minutes |
+| R11 | CI could not fit its time | medium | run lengths by cycle count, core decks that stop once settled and a preset that works, the supply bench's kit-cell logic in a deck of its own, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | shown: 110.4 ngspice CPU-minutes and 1195 s of wall time on 8 cores in the CI run of commit 32ca8e9 (105.5 and 1155 s on 22db45f, 80.9 and 929 s on 7d4c22a, with the same sign-off tables), against 150 and 30 minutes |
 
 ## Cases of the second reading
 
