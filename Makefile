@@ -79,6 +79,12 @@ demo: netlist logic
 	signoff sim signoff/frame_timer.toml frame --corner tt
 	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
 
+# The stock OpenROAD flow of frame_logic to a routed layout and its timing at the slow and the
+# fast corner, outside sign-off (which runs scripts/flow.sh as its bench "flow"), into build/flow.
+.PHONY: flow
+flow:
+	bash scripts/flow.sh build/flow
+
 # settled core periods at the two extremes of the trim range, two ngspice runs at a time
 .PHONY: trim-extremes
 TRIM_JOBS ?= 2

@@ -1,0 +1,180 @@
+#!/usr/bin/env bash
+# Stock OpenROAD flow (ORFS at $FLOW_HOME, platform sky130hd) of rtl/frame_logic.sv to a routed
+# layout, then OpenSTA on the routed result, one Liberty corner loaded at a time.
+#
+#   bash scripts/flow.sh [OUT]     from the project root; OUT defaults to $SIGNOFF_DIR, else build/flow
+#
+# Prints slack_ns (worst setup, hold, recovery and removal slack at the slow and the fast corner,
+# 5% derate), violations (detailed-routing DRC + antenna + unrouted nets + placement failures) and
+# recovery_pass_ns (review R3: the pass flop's clear, released by vsync_in rising, against its clock
+# vs_d1; worst of the two corners). Exits non-zero when the flow fails or a figure is not read.
+# ORFS runs from where it lies, with its work folders (logs, objects, reports, results) under OUT.
+set -euo pipefail
+
+ROOT=$(pwd)
+OUT=$(realpath -m "${1:-${SIGNOFF_DIR:-$ROOT/build/flow}}")
+fail() { echo "flow: $*" >&2; exit 1; }
+
+[ -f "$ROOT/rtl/frame_logic.sv" ] || fail "start in the project root (rtl/frame_logic.sv not found)"
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+for tool in make yosys openroad sta klayout; do
+  command -v $tool > /dev/null || fail "$tool is not installed"
+done
+
+# Corners. The macro runs at 1.7 to 1.9 V and -40 to 100 C. Slow: ss at 1.60 V, the kit's nearest
+# below 1.7 V, cold, since at that supply the logic is slower cold (cnt[0] to cnt[13] 7.79 ns at
+# -40 C, 7.09 ns at 100 C); the delay line is 3% slower hot, which only widens the Vsync checks'
+# margins. Fast: ff at 1.95 V, the nearest above 1.9 V, cold, where both logic and line are fastest.
+LIBDIR=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+SLOW_LIB=$LIBDIR/sky130_fd_sc_hd__ss_n40C_1v60.lib
+FAST_LIB=$LIBDIR/sky130_fd_sc_hd__ff_n40C_1v95.lib
+SDC=$ROOT/scripts/frame_logic.sdc
+for f in "$SLOW_LIB" "$FAST_LIB" "$SDC" "$ROOT/scripts/flow_keep.tcl"; do
+  [ -f "$f" ] || fail "missing $f"
+done
+
+mkdir -p "$OUT"
+rm -rf "$OUT"/{logs,objects,reports,results}
+RES=$OUT/results/sky130hd/frame_logic/base
+REP=$OUT/reports/sky130hd/frame_logic/base
+
+# Design configuration. The block is 104 cells (1,314 um2) after synthesis: at 25%
+# utilisation the core is 71 um wide, enough for two of the platform's met4 and met5
+# straps (27 um pitch). HOLD_SLACK_MARGIN makes the flow repair hold 100 ps past zero at both
+# corners. No port budget follows the clock tree (the inputs sit half a period from clk), so
+# timing repair after clock-tree synthesis stays the flow's own. The tree is built on clk alone:
+# the delay line is Vsync's designed tree, and the tree builder would otherwise rebuffer its
+# taps and fail on the dont_touch delay cells (ODB-0370).
+cat > "$OUT/config.mk" << EOF
+export DESIGN_NAME = frame_logic
+export DESIGN_NICKNAME = frame_logic
+export PLATFORM = sky130hd
+export VERILOG_FILES = $ROOT/rtl/frame_logic.sv
+export SDC_FILE = $SDC
+export SYNTH_HDL_FRONTEND = slang
+export POST_SYNTH_TCL = $ROOT/scripts/flow_keep.tcl
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $SLOW_LIB
+export FAST_LIB_FILES = $FAST_LIB
+export HOLD_SLACK_MARGIN = 0.1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk_buf
+export CORE_UTILIZATION = 25
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export NUM_CORES = 1
+EOF
+
+start=$(date +%s)
+( cd "$OUT" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$OUT/config.mk" WORK_HOME="$OUT" finish ) \
+  > "$OUT/flow.log" 2>&1 || { tail -20 "$OUT/flow.log" >&2; fail "ORFS failed, see $OUT/flow.log"; }
+for f in 1_2_yosys.v 6_final.odb 6_final.v 6_final.spef 6_final.gds; do
+  [ -s "$RES/$f" ] || fail "ORFS wrote no $f"
+done
+# The synthesised and the final netlist, for the logic benches.
+cp "$RES/1_2_yosys.v" "$OUT/frame_logic_synth.v"
+cp "$RES/6_final.v" "$OUT/frame_logic_final.v"
+
+# Violations. Detailed routing: one "violation type" entry per DRC in its report.
+[ -f "$REP/5_route_drc.rpt" ] || fail "no detailed-routing DRC report"
+drc=$(grep -c "violation type" "$REP/5_route_drc.rpt" || true)
+[ "$drc" -gt 0 ] || [ ! -s "$REP/5_route_drc.rpt" ] || fail "the DRC report holds lines that were not read"
+# Antennas, unrouted nets and placement, read again on the final database.
+cat > "$OUT/layout_checks.tcl" << EOF
+read_db $RES/6_final.odb
+set antenna [check_antennas]
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if { [\$net getSigType] ne "SIGNAL" } { continue }
+  set pins [expr { [llength [\$net getITerms]] + [llength [\$net getBTerms]] }]
+  if { \$pins > 1 && [\$net getWire] eq "NULL" } { incr unrouted }
+}
+# check_placement stops with an error on an illegal placement: counted as one failure
+set placement [catch { check_placement -verbose } msg]
+if { \$placement } { puts "check_placement: \$msg" }
+puts "LAYOUT \$antenna \$unrouted \$placement"
+EOF
+openroad -no_init -threads 1 -exit "$OUT/layout_checks.tcl" > "$OUT/layout_checks.log" 2>&1 \
+  || fail "layout checks failed, see $OUT/layout_checks.log"
+read -r antenna unrouted placement < <(awk '/^LAYOUT [0-9]+ [0-9]+ [0-9]+$/ { print $2, $3, $4 }' "$OUT/layout_checks.log") || true
+[ -n "${placement:-}" ] || fail "layout checks printed no counts"
+
+# Timing on the routed result, one corner at a time: the committed SDC on the final netlist with
+# the flow's extracted parasitics (OpenRCX, the platform's one nominal rule set, for both corners).
+# Each check type's worst slack over every endpoint, the pass flop's recovery (R3), and whether the
+# delay line and the clock buffer are whole, with the taps still clocking pass and pass_r.
+cat > "$OUT/sta_corner.tcl" << 'EOF'
+read_liberty $::env(FLOW_LIB)
+read_verilog $::env(FLOW_NETLIST)
+link_design frame_logic
+read_sdc $::env(FLOW_SDC)
+read_spef $::env(FLOW_SPEF)
+set_propagated_clock [all_clocks]
+proc driver { pin } {
+  foreach p [get_pins -of_objects [get_nets -of_objects [get_pins $pin]]] {
+    if { [get_property $p direction] eq "output" } { return [get_full_name $p] }
+  }
+  return none
+}
+puts "KEPT [llength [get_cells -filter "ref_name == sky130_fd_sc_hd__dlygate4sd3_1" *]]\
+  [llength [get_cells -filter "ref_name == sky130_fd_sc_hd__clkbuf_4" clock_buffer]]\
+  [driver {pass$_DFF_PP0_/CLK}] [driver {pass_r$_DFF_PP0_/CLK}]"
+foreach pe [find_timing_paths -path_delay min_max -group_path_count 100000 \
+              -endpoint_path_count 1 -unique_paths_to_endpoint] {
+  puts "CHECK [string map {" " _} [$pe check_role]] [get_property $pe slack]\
+    [get_full_name [get_property $pe endpoint]]"
+}
+foreach pe [find_timing_paths -path_delay max -to [get_pins {pass$_DFF_PP0_/RESET_B}]] {
+  puts "R3 [$pe check_role] [get_property $pe slack]\
+    [expr {[$pe data_arrival_time] * 1e9}] [expr {[$pe target_clk_delay] * 1e9}]"
+}
+EOF
+export FLOW_SDC=$SDC FLOW_NETLIST=$RES/6_final.v FLOW_SPEF=$RES/6_final.spef
+: > "$OUT/slacks.txt"
+for corner in slow fast; do
+  if [ $corner = slow ]; then lib=$SLOW_LIB; else lib=$FAST_LIB; fi
+  log=$OUT/sta_$corner.log
+  FLOW_LIB=$lib sta -no_init -threads 1 -exit "$OUT/sta_corner.tcl" > "$log" 2>&1 \
+    || fail "OpenSTA failed at the $corner corner, see $log"
+  ! grep -q "^Error" "$log" || fail "OpenSTA reported an error at the $corner corner, see $log"
+  grep -qx "KEPT 28 1 delay\[4\].stage/X delay\[27\].stage/X" "$log" \
+    || fail "the delay line or the clock buffer is not whole at the $corner corner, see $log"
+  awk -v c=$corner '$1 == "CHECK" { print c, $2, $3 } $1 == "R3" && $2 == "recovery" { print c, "R3", $3, $4, $5 }' \
+    "$log" >> "$OUT/slacks.txt"
+done
+
+# Worst slack of each check type at each corner; every one of them, and R3 at both, must be read.
+awk '{ k = $1 " " $2; if (!(k in w) || $3 + 0 < w[k]) w[k] = $3 + 0; if ($2 == "R3") { n[$1]++; t[$1] = sprintf("%.3f ns, vs_d1 at %.3f ns", $4, $5) } }
+  END {
+    split("setup hold recovery removal", roles, " ")
+    for (c in n) if (n[c] != 1) bad = 1
+    for (i = 1; i <= 2; i++) {
+      c = (i == 1) ? "slow" : "fast"
+      if (!((c " R3") in w)) bad = 1
+      line = c " corner, worst slack:"
+      for (j = 1; j <= 4; j++) {
+        k = c " " roles[j]
+        if (!(k in w)) { bad = 1; continue }
+        line = line sprintf(" %s %.4f ns", roles[j], w[k])
+        if (s == "" || w[k] < s) { s = w[k]; sw = roles[j] " at the " c " corner" }
+      }
+      if (!bad) {
+        print line
+        printf "%s corner, R3: pass clear released at %s, recovery slack %.4f ns\n", c, t[c], w[c " R3"]
+        if (r == "" || w[c " R3"] < r) { r = w[c " R3"]; rw = c }
+      }
+    }
+    if (bad) exit 1
+    printf "worst slack: %s; worst pass recovery at the %s corner\n", sw, rw
+    printf "slack_ns = %.4f\nrecovery_pass_ns = %.4f\n", s, r
+  }' "$OUT/slacks.txt" > "$OUT/timing.txt" || fail "not every check type was read at both corners, see $OUT/slacks.txt"
+
+times > "$OUT/times.txt"
+elapsed=$(( $(date +%s) - start ))
+cpu=$(tail -1 "$OUT/times.txt" | tr 'ms' '  ' | awk '{ printf "%.0f", $1 * 60 + $2 + $3 * 60 + $4 }')
+echo "flow run: wall $elapsed s, CPU $cpu s (ORFS, layout checks and OpenSTA, one thread each)"
+echo "routed layout: $RES/6_final.gds"
+echo "netlists: $OUT/frame_logic_synth.v (synthesised, ORFS 1_2_yosys.v), $OUT/frame_logic_final.v (routed)"
+echo "violations: $drc routing DRC, $antenna antenna, $unrouted unrouted nets, $placement placement failures"
+cat "$OUT/timing.txt"
+echo "violations = $(( drc + antenna + unrouted + placement ))"
