@@ -5,12 +5,22 @@
 #
 #   bash benches/logic.sh [PARAMS]    PARAMS: the model's parameter file,
 #                                     default model/ft_osc_model_tt.params
+#   bash benches/logic.sh PARAMS NAME NETLIST
+#                                     every case on one gate-level netlist alone (the flow bench
+#                                     runs its routed netlist so)
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 params=${1:-model/ft_osc_model_tt.params}
+only_name=${2:-}
+only_file=${3:-}
+if [ -n "$only_name" ] && [ -z "$only_file" ]; then
+    echo "logic bench: ERROR: a netlist's name needs its file"
+    exit 1
+fi
+[ -z "$only_file" ] || only_file=$(realpath "$only_file")
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     work=$SIGNOFF_DIR/logic
@@ -108,7 +118,9 @@ bench() {
 }
 
 # RTL, with the bench's delay models of the clock buffer and the delay cell
-if compile rtl "$root/benches/clkbuf4_model.v" "$root/benches/dlygate4sd3_model.v" "$root/rtl/frame_logic.sv"; then
+if [ -n "$only_name" ]; then
+    :
+elif compile rtl "$root/benches/clkbuf4_model.v" "$root/benches/dlygate4sd3_model.v" "$root/rtl/frame_logic.sv"; then
     bench rtl
 else
     incomplete=$((incomplete + 1))
@@ -136,9 +148,8 @@ netlist() {
         "$root/benches/dlygate4sd3_model.v" "$file" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"
 }
 
-# The netlists: Yosys's from `make logic`, which must be up to date with the RTL. The OpenROAD
-# flow's netlist is to be added here as a third target when the flow lands, with the same call:
-#     run_netlist flow build/flow/... (its final Verilog netlist)
+# The netlists: Yosys's from `make logic`, which must be up to date with the RTL; the OpenROAD
+# flow's routed netlist is run by the flow bench (scripts/flow.sh), through the second form above.
 run_netlist() {
     local name=$1 file=$2
     mkdir -p "$work/$name"
@@ -150,7 +161,9 @@ run_netlist() {
     fi
 }
 
-if ! make -s -q build/logic/frame_logic.v 2>/dev/null; then
+if [ -n "$only_name" ]; then
+    run_netlist "$only_name" "$only_file"
+elif ! make -s -q build/logic/frame_logic.v 2>/dev/null; then
     echo "logic bench: ERROR: build/logic/frame_logic.v is missing or older than the RTL (make logic)"
     incomplete=$((incomplete + 1))
     total=$((total + 1))

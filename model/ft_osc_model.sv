@@ -10,9 +10,12 @@
 //     with v_e = Vth (1 - exp(-(h - t_s)/tau))
 // where t_s is the time from the start of the half-period (the old cell's mux breaking) to the
 // new ramp's origin, and t_b the break of the mux, during which vosc holds the old ramp's end v_e.
-// The ramp's origin is read from two levels of the ramp; as the ramp departs a little from one
-// exponential, the origin moves with tau: t_s = t_s32 + k_s (tau - tau32), where t_s32 and tau32
-// are the values at code 32 at the same supply and temperature.
+// The ramp's origin is read from two levels of the ramp. It moves with the part of the trim
+// array that is switched in (its units reach vssa through their switches), x = S/S63 below:
+//     t_s = t_s0 + (t_s63 - t_s0) (x + q x (x - 1)) + shift(dv, dT)
+// with t_s0 and t_s63 the runs at codes 0 and 63 of each MIM corner at the corner's point, q the
+// curvature through the single-bit runs, and the shift the code-32 runs at the nine points
+// against the corner's point.
 // The period is 2 h. In preset, vc is held at vpre and the half-period is the ramp's time to vpre
 // plus the comparator and latch delay t_d.
 //
@@ -52,7 +55,7 @@ module ft_osc_model #(
     localparam int RCHAIN = 6;   // timing chain, Ohm, each film run
     localparam int RON = 9;      // charge switch on-resistance, Ohm
     localparam int CPOINT = 10;  // ramp node capacitance against its value at the corner's point
-    localparam int TS = 11;      // start of the new ramp after the mux breaks, s
+    localparam int TS = 11;      // shift of the ramp's start from the corner's point, s
     localparam int TB = 12;      // break of the mux, s
     localparam int TD = 13;      // comparator and latch delay, s (preset only)
     localparam int QUANTITIES = 14;
@@ -63,7 +66,9 @@ module ft_osc_model #(
     real cap0[3];                    // [mim]: ramp node at code 0, F, at the corner's point
     real cap_bit[18];                // [6 mim + bit]: added by each trim bit, F
     real tstart;                     // en_a to the oscillator's start, s
-    real ts_slope, td_slope;         // t_s and t_d against tau across the codes
+    real ts0[3], ts63[3];            // [mim]: ramp start at codes 0 and 63, corner's point, s
+    real ts_curve;                   // q, the ramp start's curvature against x
+    real td_slope;                   // t_d against tau across the codes (preset)
     real cap_eps;                    // the array's departure from additive at code 63
     int  seen;
 
@@ -92,6 +97,25 @@ module ft_osc_model #(
              + poly(q + 2, dv, dt) * (f - f0) * (f - f1) / ((f2 - f0) * (f2 - f1));
     endfunction
 
+    // the switched part of the array at a code, x = S/S63 (S: the single-bit steps of the bits on)
+    function automatic real switched(input int code);
+        real s, s63;
+        s = 0.0;
+        s63 = 0.0;
+        for (int b = 0; b < 6; b++) begin
+            s63 += cap_bit[6 * mim + b];
+            if (code[b]) s += cap_bit[6 * mim + b];
+        end
+        return s / s63;
+    endfunction
+
+    // ramp start after the other cell's mux breaks, s
+    function automatic real ramp_start(input int code, input real dv, input real dt);
+        real x;
+        x = switched(code);
+        return ts0[mim] + (ts63[mim] - ts0[mim]) * (x + ts_curve * x * (x - 1.0)) + poly(TS, dv, dt);
+    endfunction
+
     // Ramp node capacitance at a code. Each bit adds its step measured alone (S, the sum of the
     // steps of the bits that are on); the array is not quite additive, because a unit's floating
     // bottom plate couples to its neighbours' plates, which are grounded once their bits are on.
@@ -118,7 +142,7 @@ module ft_osc_model #(
         r = film_poly(RCHAIN, dv, dt) + poly(RON, dv, dt);
         vth = (r1 * vdd + r * vref) / (r + r1);
         tau = cap(code, dv, dt) * r * r1 / (r + r1);
-        ts = poly(TS, dv, dt) + ts_slope * (tau - cap(32, dv, dt) * r * r1 / (r + r1));
+        ts = ramp_start(code, dv, dt);
         tb = poly(TB, dv, dt);
         if (!(vref > 0.0 && vref < vth && tau > 0.0 && tb >= 0.0))
             $fatal(1, "ft_osc_model: no settled period at %0.3f V, %0.1f C, film %0.3f, code %0d",
@@ -152,7 +176,7 @@ module ft_osc_model #(
         if (!(vpre < vth))
             $fatal(1, "ft_osc_model: vpre above the ramp's end at %0.3f V, %0.1f C", vdd, temp);
         tau32 = cap(32, dv, dt) * r * r1 / (r + r1);
-        return poly(TS, dv, dt) + ts_slope * (tau - tau32) + tau * $ln(vth / (vth - vpre))
+        return ramp_start(code, dv, dt) + tau * $ln(vth / (vth - vpre))
                + poly(TD, dv, dt) + td_slope * (tau - tau32);
     endfunction
 
@@ -198,7 +222,9 @@ module ft_osc_model #(
             else if ($sscanf(name, "cap_m%1d_0", m) == 1) cap0[m] = value;
             else if (name == "r1_ratio") r1_ratio = value;
             else if (name == "tstart") tstart = value;
-            else if (name == "ts_slope") ts_slope = value;
+            else if (name == "ts_curve") ts_curve = value;
+            else if ($sscanf(name, "ts0_m%1d", m) == 1) ts0[m] = value;
+            else if ($sscanf(name, "ts63_m%1d", m) == 1) ts63[m] = value;
             else if (name == "td_slope") td_slope = value;
             else if (name == "cap_eps") cap_eps = value;
             else begin
@@ -208,10 +234,11 @@ module ft_osc_model #(
         end
         $fclose(fd);
         // 3 films x 3 quantities x 9 coefficients, 3 films, Ron, C point factor, three fixed
-        // times (9 each), 3 x 7 capacitances, r1_ratio, tstart, two slopes, cap_eps
-        if (seen != 81 + 3 + 9 + 9 + 27 + 21 + 5)
+        // times (9 each), 3 x 7 capacitances, r1_ratio, tstart, td_slope, cap_eps, ts_curve,
+        // 3 x 2 ramp starts
+        if (seen != 81 + 3 + 9 + 9 + 27 + 21 + 5 + 6)
             $fatal(1, "ft_osc_model: %s holds %0d parameters, not %0d", path, seen,
-                   81 + 3 + 9 + 9 + 27 + 21 + 5);
+                   81 + 3 + 9 + 9 + 27 + 21 + 5 + 6);
     endtask
 
     initial begin

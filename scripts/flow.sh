@@ -7,7 +7,8 @@
 # Prints slack_ns (worst setup, hold, recovery and removal slack at the slow and the fast corner,
 # 5% derate), violations (detailed-routing DRC + antenna + unrouted nets + placement failures) and
 # recovery_pass_ns (review R3: the pass flop's clear, released by vsync_in rising, against its clock
-# vs_d1; worst of the two corners). Exits non-zero when the flow fails or a figure is not read.
+# vs_d1; worst of the two corners), and netlist_failures (the logic bench's cases on the routed
+# netlist). Exits non-zero when the flow fails or a figure is not read.
 # ORFS runs from where it lies, with its work folders (logs, objects, reports, results) under OUT.
 set -euo pipefail
 
@@ -178,3 +179,12 @@ echo "netlists: $OUT/frame_logic_synth.v (synthesised, ORFS 1_2_yosys.v), $OUT/f
 echo "violations: $drc routing DRC, $antenna antenna, $unrouted unrouted nets, $placement placement failures"
 cat "$OUT/timing.txt"
 echo "violations = $(( drc + antenna + unrouted + placement ))"
+
+# The logic bench's cases on the routed netlist, on the kit's Verilog models (the frame_netlist
+# item): its failures are printed as netlist_failures.
+logic_out=$(SIGNOFF_DIR=$OUT bash "$ROOT/benches/logic.sh" "$ROOT/model/ft_osc_model_tt.params" routed \
+  "$OUT/frame_logic_final.v") || { echo "$logic_out" | sed 's/ = / is /g'; fail "the logic bench did not run on the routed netlist"; }
+echo "$logic_out" | grep -v '^failures = ' | sed 's/ = / is /g'
+count=$(echo "$logic_out" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p')
+[ -n "$count" ] || fail "the logic bench printed no failure count on the routed netlist"
+echo "netlist_failures = $count"

@@ -254,3 +254,31 @@ So the integrator's state when the units return is not the normal loop's settled
 cause of that difference was not traced further. Not kept. Three attempts are recorded for this
 row; it stays open at the crossings in signoff/pending with its best figure, -17.5 and +13.4 mV
 (doc/crossings.md), until the whole specification is built.
+
+## Model: one ramp start for every code
+Cause: the first fit took the ramp's start t_s (its exponential origin after the other cell's mux
+breaks, read from two levels of the ramp) at code 32 only and used it at every code. At tt the
+block runs give t_s from +16 ns at code 0 to -57 ns at code 63: the ramp departs a little from one
+exponential, so the origin read from two levels moves with tau. Each ns of t_s moves the period
+by about five, so the model gave 4.0138 us at code 0 against the drawn core's 4.2173 (-4.8%).
+Run: trim_model's block runs at tt outside sign-off (the same decks and netlists), then the model
+in Icarus. First fix: t_s along a straight line against tau through the eight codes' runs; the
+model then gave 4.2034, 8.0587 and 11.8193 us at codes 0, 32 and 63 (-0.33, +0.11, +0.92%, the last
+because of the next entry). At ff_hot, where the corner's MIM is low, that line put t_s at code 0
+8 ns early (5.4 ns against 13.3 ns read on the drawn core's ramps, in preset and in the settled
+loop alike), and the model came out -0.944% at code 0 (signoff sim ... trim_model --corner ff_hot).
+t_s follows the code, not tau: it moves with the part of the trim array that is switched in, whose
+units reach vssa through their switches. Fix kept: t_s runs from its code-0 to its code-63 value of
+each MIM corner along x + q x (x - 1), x the switched part of the array, q through the single-bit
+runs, plus the shift over supply and temperature of the code-32 runs. Agreement then -0.20 to
++0.24% at tt, -0.15 to +0.15% at ss_cold and -0.33 to +0.22% at ff_hot (signoff sim ... trim_model
+at each corner, the runs of commit TRIMCOMMIT).
+
+## Model: the trim array taken as additive
+Cause: the capacitance at a code was the code-0 value plus each bit's step measured alone. At tt
+the drawn core's ramp node holds 5.168 pF at code 63, 1.55% of the array's span less than the sum
+of the single-bit steps: a floating bottom plate couples to its neighbours' plates, which are
+grounded once their bits are on. The model's period at code 63 came out +0.92% from the drawn
+core's. Fix: C = C0 + S (1 + eps S/S63), S the sum of the steps of the bits that are on, eps set so
+that code 63 is exact (measured, not fitted to the core). Same runs, with the first fix of the
+entry above: -0.28%, -0.28% and -0.13% at codes 0, 32 and 63.
