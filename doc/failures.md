@@ -272,7 +272,7 @@ units reach vssa through their switches. Fix kept: t_s runs from its code-0 to i
 each MIM corner along x + q x (x - 1), x the switched part of the array, q through the single-bit
 runs, plus the shift over supply and temperature of the code-32 runs. Agreement then -0.20 to
 +0.24% at tt, -0.15 to +0.15% at ss_cold and -0.33 to +0.22% at ff_hot (signoff sim ... trim_model
-at each corner, the runs of commit TRIMCOMMIT).
+at each corner, the bench as committed in bf93807).
 
 ## Model: the trim array taken as additive
 Cause: the capacitance at a code was the code-0 value plus each bit's step measured alone. At tt
