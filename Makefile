@@ -8,7 +8,7 @@ CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
-.PHONY: all netlist logic layout layout_png demo check unit signoff pending crossings clean
+.PHONY: all netlist logic layout layout_png demo check unit signoff pending crossings clean datasheet-plots
 
 all: netlist logic layout
 
@@ -78,6 +78,16 @@ build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODEL
 demo: netlist logic
 	signoff sim signoff/frame_timer.toml frame --corner tt
 	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
+
+# The datasheet's main curves (doc/plots/*.png) from the run folders of one sign-off run of
+# signoff/frame_timer.toml; needs matplotlib (python3 -m pip install matplotlib), which CI does
+# not install, as it draws no plots. Every plot names its run:
+#   make datasheet-plots RUN=build/signoff/frame_timer RUN_NAME="CI run of commit abc1234, 2026-12-25"
+RUN ?= build/signoff/frame_timer
+datasheet-plots:
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME is needed: the name of the run in $(RUN), which every plot carries"; exit 1; }
+	python3 scripts/datasheet_plots.py --self-test
+	python3 scripts/datasheet_plots.py --run "$(RUN)" --name "$(RUN_NAME)" --out doc/plots
 
 # The stock OpenROAD flow of frame_logic to a routed layout and its timing at the slow and the
 # fast corner, outside sign-off (which runs scripts/flow.sh as its bench "flow"), into build/flow.
