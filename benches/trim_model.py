@@ -45,7 +45,7 @@ MIMS = ["low", "nom", "high"]
 BIT_CODES = [0, 1, 2, 4, 8, 16, 32]
 AGREEMENT_CODES = [0, 32, 63]
 RAMP_LEVELS = (0.10, 0.55)   # of vdda: where each ramp is read, below vpre (0.63 vdda)
-JOBS = 3                     # ngspice runs at once, one thread each
+JOBS = 2                     # ngspice runs at once, one thread each (signoff runs the corners and other benches beside it)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n"
 BODY = "sw_sky130_fd_pr__res_high_po_rs"
 

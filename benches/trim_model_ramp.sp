@@ -21,8 +21,11 @@ cw_preset preset 0 20f
 xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
+* max step 100 ns: against 20 ns the fitted delays moved by under 2 ns and the model's periods at
+* codes 0, 32 and 63 by under 0.04% at tt, ss_cold and ff_hot (signoff sim trim_model at each
+* corner), for under half the CPU time; the agreement runs with the drawn core are the arbiter
 .save v(clk) v(xcore.ra) v(xcore.rb) v(xcore.xsw_ma) v(xcore.xsw_mb)
-.tran 5n @STOP@ 0 20n
+.tran 5n @STOP@ 0 100n
 
 .control
 set num_threads=1
