@@ -40,8 +40,9 @@ materials give alpha a temperature coefficient that cancels most of the timing r
 ## Results
 
 Every figure below comes from the CI run (`.ci/run`, that is `make check`, on a clean clone with
-an empty HOME) of commit 7d4c22a on 2026-12-25, unless another run is named; doc/signoff_results.md
-holds that run's two tables as signoff wrote them. The oscillator core is drawn
+an empty HOME) of commit 8976590 on 2026-12-25, unless another run is named; doc/signoff_results.md
+holds that run's two tables as signoff wrote them, and doc/datasheet.md gives the macro's datasheet
+with its main curves from the same run. The oscillator core is drawn
 (layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png): its DRC is clean, its LVS matches, and every
 bench that holds the core simulates its extracted netlist (capacitance only), marked "extracted"
 below. The amplifier benches hold the amplifier with the divider, the bias and copies of the
@@ -56,8 +57,8 @@ its kit-cell netlist on transistors, clocked by the core's settled clock. Corner
 | 1 the same, 8 fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted | core_supply |
 | 2 temperature drift, -40 and 100 C against 27 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% | ff_hot | extracted | core_temp |
 | 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.275% | tt, sample 4 | extracted | core_temp |
-| 3 frame limit after trim over the grid | 8.0 to 9.0 Hz | not built (the model's, next issue) | | | trim_model |
-| model against the extracted core | within 1% | not built | | | trim_model |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.257 Hz (8.257 to 8.671; margins +3.22%, +3.65%) | ff_hot, film 1.2, MIM nom, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.359% (-0.359 to +0.209%) | ff_hot, code 32 | model against extracted | trim_model |
 | 4 enabled current, both supplies and ibias | at most 25 uA (tt) | 11.08 uA | tt | extracted core, kit-cell logic | supply |
 | 5 disabled analog current (reset, and off from running by en, pd, por_n) | at most 300 nA | 8.64 nA | ff_hot | extracted | standby |
 | 6 wake-up, en to every period within 1% | at most 500 us | 62.8 us | ff_hot | extracted | wakeup |
@@ -65,22 +66,32 @@ its kit-cell netlist on transistors, clocked by the core's settled clock. Corner
 | amplifier input noise at 100 Hz (stretch) | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
 | wrong Vsync decisions, wake-up and three frames | 0 | 0 at every corner | | extracted | frame |
 | averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
-| logic bench, flow slack, flow violations | | not built (next issue) | | | |
+| logic bench failures (reset, power-up from random states, tick spacing, widths, decision edge, off toggles) | 0 | 0, on the RTL and the Yosys netlist | | model with the logic | logic |
+| flow slack, setup, hold, recovery and removal, 5% derate | at least 0 ns | 0.229 ns (hold); pass recovery (R3) 1.841 ns | fast Liberty corner | routed netlist | flow |
+| flow violations (routing, antenna, unrouted, placement) | 0 | 0 | | routed layout | flow |
 | own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
 | own: drop across the vosc mux over each ramp | at most 1 mV | 0.171 mV | ff_hot | extracted (both configurations) | mux_drop |
 | own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted | wakeup |
 | own: overshoot after release, of the step | at most 20% | 9.9% | tt | extracted | wakeup |
 | own: error decay per clk cycle after release | at most 0.9 | 0.775 | ss_cold | extracted | wakeup |
+| own: logic bench on the flow's routed netlist | 0 | 0 | | routed netlist | flow |
+| own: model against the drawn core at tt alone (the divider fault's row) | within 1% | +0.209% | tt | model against extracted | trim_model |
 | drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
 
 Other figures, at tt on the extracted core unless named: period 4.217 us at code 0, 8.050 us at
-code 32 and 11.712 us at code 63; 8.6 Hz falls near code 24; the trim range covers row 3's grid
+code 32 and 11.712 us at code 63; the production trim search on the model picks code 24 for the
+nominal part at tt (8.571 Hz read on tick_out), and codes 7 to 59 over row 3's grid and the three
+corners (doc/datasheet.md); the trim range covers row 3's grid
 with +22.9% margin at its slow end and +9.2% at its fast end after drift and a trim step (+20.9%
 and +6.0% with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit
 76f224b). At the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e)
 every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six of the
-eight crossings (open in signoff/pending after three recorded attempts). CI took 1195 s of wall time on 8 cores and
-110.4 ngspice CPU-minutes, as .ci/run printed on a clean clone of commit 32ca8e9 with an empty HOME.
+eight crossings (open in signoff/pending after three recorded attempts). CI took 1302 s of wall
+time on 8 cores and 135.9 ngspice CPU-minutes (trim_model 24.9 of them, with its planted fault at
+tt), as .ci/run printed on the clean clone of commit 8976590 with an empty HOME. Every planted fault
+was caught in that run: integrator_polarity and logic_open_not_cleared by function_tt,
+logic_open_not_cleared_bench by logic_bench (513 failures), divider_top_short by
+model_agreement_tt (+3.12%), and the layout fault amp_pair_half_miswired by LVS.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.
@@ -132,9 +143,19 @@ oscillator core with one Magic script of the kit's device generators (layout/ft_
 signoff/ft_osc_core.toml checks its DRC and LVS and simulates it extracted, and every bench of
 signoff/frame_timer.toml that holds the core simulates that extracted netlist. `make logic`
 synthesises the frame logic with Yosys onto sky130_fd_sc_hd cells and writes it as a SPICE
-netlist of kit cells, which the supply and standby benches simulate on transistors. It also
-builds the RTL, with the frame bench's Vsync source and checker, into d_cosim libraries with
-Verilator, which the frame and wakeup benches co-simulate with the transistor-level core.
+netlist of kit cells, which the supply bench simulates on transistors. It also builds the RTL,
+with the frame bench's Vsync source and checker, into d_cosim libraries with Verilator, which the
+frame, wakeup, standby and supply benches co-simulate with the transistor-level core.
+
+model/ft_osc_model.sv is the oscillator's timed real-number model. The trim_model bench fits its
+parameters at each corner from block runs (the divider and the timing chain at DC, the drawn core's
+ramps in preset), runs the production trim search on it in Icarus with the frame logic, and checks
+it against the drawn core's settled periods. `make model-params` writes its tt parameters to
+model/ft_osc_model_tt.params (generated, and marked so), which the logic bench (benches/logic.sh,
+the self-checking Icarus bench of frame_logic around the model) reads. `make flow` takes the
+frame logic through the kit's stock OpenROAD flow (scripts/flow.sh) to a routed layout in
+build/flow, timed at the slow and fast corners. `make datasheet-plots RUN=... RUN_NAME=...` draws
+the datasheet's curves from a sign-off run's folder (needs matplotlib).
 
 ## Repository
 
@@ -145,8 +166,9 @@ Verilator, which the frame and wakeup benches co-simulate with the transistor-le
 | layout/ | the oscillator core's layout script (Magic, kit generators and straight wires) |
 | crossings/ | the corners of the crossings run (make crossings) |
 | rtl/ | frame_logic.sv |
-| scripts/ | logic synthesis and its SPICE writer, the trim-extremes and crossings records, the layout plot |
-| benches/ | ngspice decks, one for each row, and the frame bench's Vsync source and checker |
+| model/ | the oscillator's real-number model and its generated tt parameters |
+| scripts/ | logic synthesis and its SPICE writer, the OpenROAD flow, the trim-extremes and crossings records, the layout and datasheet plots |
+| benches/ | ngspice decks, one for each row, the frame bench's Vsync source and checker, the trim_model bench and the logic bench |
 | signoff/ | the two configurations (the macro, and the drawn core), the locked limits and the list of open items |
 | tests/ | tests of the project's own scripts and logic, and the planted faults |
-| doc/ | design review, design failures, the trim-extremes and crossings records, the drawn core's plot |
+| doc/ | datasheet and its plots (doc/plots/), design review, design failures, the sign-off tables, the trim-extremes and crossings records, the drawn core's plot |

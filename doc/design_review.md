@@ -11,24 +11,24 @@ the plan, the reason and the run that showed it are given at the end.
 |---|---|---|---|---|---|
 | R1 | en = 0 passed Vsyncs through, so the host could remove the cap | high | off (en = 0, pd = 1 or por_n = 0) resets the logic and holds vsync_out low; no pass-through | frame bench: a Vsync while off and an en toggle with a Vsync inside, core on transistors with the RTL co-simulated; tests/logic_stim_test.sh runs the same sequence on the RTL and on the synthesised netlist in Icarus | shown (frame bench, 0 errors at tt, ss_cold and ff_hot) |
 | R2 | a 1 us Vsync was lost at the crossing; a long one held open shut | high | sticky passed flag set by the resampled pass, synchronised by two flops, cleared from the clk domain after the divider restarts | frame bench: a 1 us pulse and one of 2^4 + 8 cycles | shown (frame bench, 0 errors at every corner) |
-| R3 | the pass flop was clocked and released by the same edge | high | pass is clocked by vsync_in delayed 1.85 ns and cleared by vsync_in itself | delays measured in a transistor smoke deck of the netlist at tt (vs_d1 1.85 ns, vs_d2 10.07 ns); recovery slack needs the flow | flow not built (pending) |
+| R3 | the pass flop was clocked and released by the same edge | high | pass is clocked by vsync_in delayed through the early delay cells (vs_d1) and cleared by vsync_in itself | flow bench: OpenSTA on the routed netlist of the stock OpenROAD flow reads the recovery of the pass flop's clear against its clock vs_d1, at the slow and fast corners with a 5% derate (recovery_pass_ns) | shown: recovery slack 1.841 ns at the fast corner (vs_d1 arrives at 1.793 ns, the clear releases at 0.100 ns) and 5.097 ns at the slow corner, CI run of commit 8976590. The RTL's comment gives vs_d1 as 1.85 ns at tt from the transistor smoke deck; the flow's Liberty timing is the one judged |
 | R4 | a Vsync at open's rising edge could pass twice or as a runt | high | pass resampled by vsync_in delayed 10 ns; the resampled flop gates vsync_out and sets passed | frame bench: one Vsync starts on the clk edge on which open rises; at most one whole pass is allowed | shown (it passed, with no runt, at tt) |
 | R5 | the preset never reached the integrator | high | in preset the amplifier output is disconnected with its second stage parked, vx is tied to vref and vc to vpre; one edge releases all | wakeup bench: vc's mean over the last clk period in preset against its settled mean (own row wakeup_vc_step, within 10 mV) | shown. Correction: the 192 mV step at ss_cold that this row once put on the vpre tap came from the preset switch, which sat in the mux's dead zone (D3); with lvt switches and the tap set on the drawn core the step is -6.0, -7.9 and +5.1 mV at tt, ss_cold and ff_hot (signoff sim ... wakeup, extracted core, commit 7d10160) |
 | R6 | Vsyncs placed in time landed on decision edges by chance | medium | the frame stimulus counts clk edges and keeps each Vsync 2 cycles from every decision edge | frame bench at every corner; tests/logic_stim_test.sh | shown |
-| R7 | trim budget stacked on the corners' own res and cap | high | absolute grid in the trim model | frame_limit | model not built (pending) |
-| R8 | the timing equation left out R1's load and the dead time | medium | the mux moves on the same latch edge as the charge switches, breaking 1 ns before it makes; the model is to carry a fixed-time term | model_agreement | model not built (pending) |
+| R7 | trim budget stacked on the corners' own res and cap | high | absolute grid: the res_high_po body sheet of R, R1 and the divider at 0.8, 1.0 and 1.2 of the kit's nominal (not of the corner's), MIM low, nominal and high, heads, res_generic_po and transistors at the corner's | trim_model at every corner (row frame_limit) | shown: frame limit 8.257 to 8.671 Hz over the grid at tt, ss_cold and ff_hot after the production trim, CI run of commit 8976590 (model) |
+| R8 | the timing equation left out R1's load and the dead time | medium | the model's ramp runs towards Vth = (R1 vdda + R vref)/(R + R1) with tau = C (R || R1), and carries the mux's break t_b, the ramp's start t_s and, in preset, the comparator and latch delay t_d, each read from the drawn core's ramps | trim_model: the model against the drawn core's settled periods at codes 0, 32 and 63 (row model_agreement) | shown: -0.359 to +0.209% at the three corners, CI run of commit 8976590 |
 | R9 | the amplifier benches had no DC operating point | high | a DC-only path from vc to vx with a (vpre - vref) source holds vc at its running level; the bench fails outside 0.55 to 0.75 vdda | amp_loop and amp_noise print vc_op (1.187 V at tt) | shown |
 | R10 | a long-L header in the divider moved alpha with supply | high | a pfet_01v8 header W/L 40/0.35 in four fingers, which also puts the off divider at vssa (commit 65c24ce; it replaced an nfet footer of 10/0.5) | core_supply at every corner | shown (rows supply_drift and supply_drift_mismatch; figures in the README's results table) |
-| R11 | CI could not fit its time | medium | run lengths by cycle count, core decks that stop once settled and a preset that works, the supply bench's kit-cell logic in a deck of its own, faults on short benches | .ci/run prints the ngspice CPU time of every bench and the total | shown: 110.4 ngspice CPU-minutes and 1195 s of wall time on 8 cores in the CI run of commit 32ca8e9 (105.5 and 1155 s on 22db45f, 80.9 and 929 s on 7d4c22a, with the same sign-off tables), against 150 and 30 minutes |
+| R11 | CI could not fit its time | medium | run lengths by cycle count, core decks that stop once settled and a preset that works, the supply bench's kit-cell logic in a deck of its own, faults on short benches; trim_model's ramps at a 100 ns maximum step and two ngspice runs at once, and its planted fault judged at tt alone (own row model_agreement_tt) | .ci/run prints the ngspice CPU time of every bench and the total | shown: 135.9 ngspice CPU-minutes and 1302 s of wall time on 8 cores in the CI run of commit 8976590 (161.6 and 1421 s on 14d760b, before the trim_model changes; 110.4 and 1195 s on 32ca8e9, before trim_model), against 150 and 30 minutes |
 
 ## Cases of the second reading
 
 | case | failing case | fix or reason | shown by | status |
 |---|---|---|---|---|
-| 1 | tick_out could mislead the trim into shipping near 10 Hz, because passing Vsyncs restart the divider | the divider reloads itself at terminal count, so with vsync_in low tick_out is a square wave of 2^N cycles and open stays set; trim is specified with vsync_in held low | tick spacing belongs to the logic bench | fixed in the logic; its check is not built yet (listed under logic_bench) |
-| 2 | a part powered up with en = 1 and pd = 0 was never reset | a chip power-on reset input por_n forces off; the free-running divider also sets open within one interval from any state | a start from random flop states belongs to the logic bench | fixed; its test is not built yet (listed under logic_bench) |
-| 3 | row 3 judged at one supply and temperature per process corner | each grid point is to be trimmed at 27 C and 1.8 V and judged at its worst over 1.7 to 1.9 V and -40 to 100 C | frame_limit | not built yet (the rule is in the pending reason) |
-| 4 | the grid moved the timing resistor but not the divider of the same film | R, R1 and the divider's res_high_po bodies are to move together, res_generic_po staying at the corner; the divider's own alpha also moves -3.1% and +3.2% with the poly width at the ss and ff corners (block deck of ft_vref_div), which the trim range must absorb | frame_limit | not built yet (the rule is in the pending reason) |
+| 1 | tick_out could mislead the trim into shipping near 10 Hz, because passing Vsyncs restart the divider | the divider reloads itself at terminal count, so with vsync_in low tick_out is a square wave of 2^N cycles and open stays set; trim is specified with vsync_in held low | logic bench, case tick: tick_out's spacing with vsync_in low is 2^N cycles, N = 4 and 14, on the RTL, the Yosys netlist and the routed netlist; trim_model's search reads the period of tick_out in Icarus with vsync_in low, and the limit it judges is one over the time between two passes | shown: 0 failures in the logic bench (CI run of commit 8976590); the chosen codes give 8.257 to 8.671 Hz |
+| 2 | a part powered up with en = 1 and pd = 0 was never reset | a chip power-on reset input por_n forces off; the free-running divider also sets open within one interval from any state | logic bench, case power_up: nine runs with en = 1 and pd = 0 from random flop states (seeds 1 to 5), four reset through por_n and five with por_n held high (one of them on the 2^14 divider); each checks that the outputs are defined, that the first Vsync passes within one interval where por_n never acted, and every pass and block over three intervals against the bench's scoreboard | shown: 0 failures on the RTL, the Yosys netlist and the routed netlist (CI run of commit 8976590) |
+| 3 | row 3 judged at one supply and temperature per process corner | each grid point is trimmed at 27 C and 1.8 V and judged at its worst over 1.7 to 1.9 V and -40 to 100 C | trim_model: the limit at the chosen code at 1.7, 1.8, 1.9 V and -40, -5, 27, 63, 100 C for every grid point, at tt, ss_cold and ff_hot | shown: 8.257 to 8.671 Hz, lowest at 1.9 V and 100 C, highest at 1.7 V and -40 to 27 C (CI run of commit 8976590) |
+| 4 | the grid moved the timing resistor but not the divider of the same film | R, R1 and the divider's res_high_po bodies move together, res_generic_po staying at the corner; the divider's own alpha also moves -3.1% and +3.2% with the poly width at the ss and ff corners (block deck of ft_vref_div), which the trim range absorbs | trim_model's DC runs at each film: one parameter file a film, in which the body sheet moves every res_high_po device of the core (R, R1, the divider's bodies), the model interpolating alpha, R and R1 between them | shown: the grid's chosen codes run from 7 (film 1.2, MIM high, ff_hot) to 59 (film 0.8, MIM low, ss_cold) and every point is inside row 3's window (CI run of commit 8976590) |
 
 ## Review of the first built circuit (D1 to D9)
 
@@ -96,3 +96,14 @@ with the fix that the design now carries, the run that shows it handled and its 
   drawn core's settled vc.
 - The R1 and C1 of the integrator follow the timing resistor: R1 = 60 segments (5 R), C1 = four
   22.2 um MIM plates (4.0 pF), so R1 C1 stays at about 21 us.
+- The divider fault of the model (tests/faults/divider_top_short.patch) is judged on the own row
+  model_agreement_tt, the locked model_agreement read at tt alone: judged on the locked row, the
+  fault's copy ran the trim_model bench at all three corners, and CI took 161.6 ngspice
+  CPU-minutes (clean-clone run of 14d760b), over the 150 allowed. The fault moves the model's
+  period error to +3.12% at tt (+3.13% and +3.12% at ss_cold and ff_hot in that earlier run).
+- The ngspice CPU time that .ci/run sums is about 1.5 to 2 times the same runs' time on an idle
+  machine: trim_model's agreement runs at tt took 185 s alone and 388 s in CI's run of 14d760b.
+  The 150-minute budget is read from CI's own figure.
+- The frame limit is 1/((2^14 + 3) x period), not 1/(2^14 x period): the pass crosses back into the
+  clk domain in three edges before the divider restarts (logic bench, case tick; trim_model reads
+  the limit as one over the time between two passes).

@@ -282,3 +282,15 @@ grounded once their bits are on. The model's period at code 63 came out +0.92% f
 core's. Fix: C = C0 + S (1 + eps S/S63), S the sum of the steps of the bits that are on, eps set so
 that code 63 is exact (measured, not fitted to the core). Same runs, with the first fix of the
 entry above: -0.28%, -0.28% and -0.13% at codes 0, 32 and 63.
+
+## CI: over its ngspice CPU budget once the trim_model bench landed
+Cause: the clean-clone CI run of 14d760b took 161.6 ngspice CPU-minutes against the 150 allowed
+(1421 s of wall time). trim_model took 44.4 of them: its ramps ran at a 20 ns maximum step, three
+ngspice runs at once beside signoff's own parallel benches, and the divider fault, judged on the
+locked model_agreement, ran the whole bench again at all three corners. Under that load the same
+runs took 1.5 to 2 times their CPU time on an idle machine (agreement runs at tt: 388 s in CI,
+185 s alone). The agreement runs' own step was tried and not changed: at a 100 or 200 ns maximum
+step their CPU time fell under 5% and their periods moved 0.05 to 0.1%. Fix kept: the ramps at a
+100 ns maximum step (their fits move the model's periods under 0.04% at each corner), two runs at
+once, and the fault judged on the own row model_agreement_tt. CI run of 8976590: 135.9 ngspice
+CPU-minutes (trim_model 24.9) and 1302 s.

@@ -1,0 +1,215 @@
+# terminal-frame-timer datasheet
+
+terminal-frame-timer is a SKY130 (sky130A) hard macro that caps a network camera's video at a
+trimmed frame limit of 8.0 to 9.0 frames per second over 1.7 to 1.9 V and -40 to 100 C. It passes
+at most one Vsync pulse per interval, whole, and blocks the rest; the interval is 2^14 cycles of an
+on-chip RC relaxation oscillator with voltage averaging feedback, which the host cannot reprogram.
+Switching the macro off blocks every Vsync, so no input can raise the frame rate.
+
+Every figure on this page comes from the CI run of commit 8976590 (`.ci/run` on a clean clone with an
+empty HOME, on 2026-12-25), unless another run is named. Each row says whether its figure comes from
+the model (model/ft_osc_model.sv with the parameters that the trim_model bench fits at the corner),
+from schematics, or from the drawn oscillator core as extracted by Magic (capacitance only).
+The sign-off tables of that run are in doc/signoff_results.md.
+
+## Block diagram and operation
+
+```
+ ibias (1 uA in) --> ft_bias --------------------- bias of comparators and amplifier
+ vdda --> ft_vref_div -- vref, vpre
+ half-cell A (R, C, trim) --ra--> comparator A --+
+ half-cell B (R, C, trim) --rb--> comparator B --+--> ft_osc_switch (latch, mux, drivers) --> clk
+ vosc (ra or rb) --R1--> ft_vaf_amp integrator (C1) --> vc: the comparators' threshold
+ clk --> frame_logic: 2^14 (2^4) divider, Vsync blocking latch, off and preset sequence
+ en, pd, por_n, test_short, vsync_in --> frame_logic --> vsync_out, tick_out, en_a, preset
+```
+
+Each half-cell charges from 0 V through its timing resistor R (res_high_po) while the other is
+held in reset; the charging node drives vosc. The integrator (R1 = 5 R into vref, C1 = 4 pF) moves
+the comparators' threshold vc until vosc averages vref = alpha vdda over a period. The half-period
+then depends on R, C and alpha, and not to first order on the supply or on the comparators' delay.
+The divider's two poly films (res_high_po and res_generic_po) give alpha a temperature coefficient
+that cancels most of the timing resistor's.
+
+The logic counts 2^14 clk cycles (2^4 with test_short = 1) and then opens a window; the first Vsync
+that rises while the window is open reaches vsync_out whole, closes the window and restarts the
+count. A Vsync that rises while the window is shut is blocked whole. At wake-up the count starts as
+if a Vsync had just passed, so the first Vsync passes one full interval after en. The frame limit
+is therefore 1 / ((2^14 + 3) x period): the three extra cycles are the crossing of the pass back
+into the clk domain (the logic bench measures 2^N + 3 edges between passes).
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda, vssa | supply | 1.7 to 1.9 V | oscillator core |
+| vccd, vssd | supply | 1.7 to 1.9 V | frame logic (sky130_fd_sc_hd cells) |
+| ibias | input, current sink | vdda | 1 uA reference current into the macro; cut off while off |
+| en | input | vccd | enable; 0 turns the macro off |
+| pd | input | vccd | power-down; 1 turns the macro off |
+| por_n | input | vccd | chip power-on reset, active low; 0 turns the macro off |
+| t0 to t5 | input | vdda level | trim code, both half-cells; each 1 adds capacitance, so raising the code only lowers the limit |
+| test_short | input | vccd | 1: interval of 2^4 cycles (production test only); tie low in use |
+| vsync_in | input | vccd | frame sync from the imager, active high, 1 us wide or more, may stay high for several intervals |
+| vsync_out | output | vccd | vsync_in delayed about 10 ns, for allowed pulses only, whole; low while off |
+| tick_out | output | vccd | divider MSB: with vsync_in low, a square wave of 2^14 (2^4) clk cycles; for trim |
+
+The macro has no analog output pin: clk, en_a and preset are internal nets between the core and the
+logic.
+
+## Operating conditions
+
+| quantity | range | note |
+|---|---|---|
+| vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (doc/crossings.md) |
+| junction temperature | -40 to 100 C | |
+| ibias | 1 uA into the pin | the benches feed it from a pfet mirror off vdda (benches/bias_source.inc), so the pin never rises above the supply |
+| Vsync width | at least 1 us | longer pulses, up to several intervals, pass or are blocked whole |
+| process | sky130A tt, ss, ff; res_high_po, res_generic_po and MIM at their corners | the corners of signoff/frame_timer.limits.toml |
+
+## Modes
+
+| mode | entered by | state |
+|---|---|---|
+| off | en = 0, pd = 1 or por_n = 0, at any time | analog blocks unbiased, divider tap at vssa, logic held in reset, vsync_out low, tick_out low |
+| preset | wake-up (off released) | the core runs with vc held at vpre and the integrator's input at vref; 8 clk edges |
+| running | the eighth clk edge after wake | averaging loop closed; the window opens once per interval |
+| test | test_short = 1 | interval of 2^4 cycles; otherwise as running |
+
+Production trim: hold vsync_in low, set a code, read the period of tick_out (2^14 clk periods), and
+choose the highest frame limit not above 8.6 Hz. On the model this search over row 3's grid gives
+the codes and limits in the trim table below.
+
+## Electrical characteristics
+
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C,
+res and cap low). "Worst" is the figure nearest its limit over the corners (and samples) named.
+
+| row | limit | worst figure | where | source | bench |
+|---|---|---|---|---|---|
+| 1 period change over 1.7 to 1.9 V against 1.8 V, code 32 | within 1% | -0.235% (range -0.235 to +0.159%) | ff_hot, 1.7 V | extracted core | core_supply |
+| 1 the same, eight fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted core | core_supply |
+| 2 period change from 27 C to -40 C and to 100 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% (range -0.322 to +1.279%) | ff_hot, 100 C | extracted core | core_temp |
+| 2 the same, eight fixed-seed mismatch samples | within 2.5% | +1.275% | tt, sample 4 | extracted core | core_temp |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.257 Hz (range 8.257 to 8.671 Hz; margins +3.22% and +3.65%) | ff_hot, film 1.2, MIM nominal, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.359% (range -0.359 to +0.209%) | ff_hot, code 32 | model against extracted core | trim_model |
+| 4 enabled current, vdda and vccd together, with ibias | at most 25 uA (tt) | 11.08 uA | tt | extracted core, kit-cell logic on transistors | supply |
+| 5 disabled analog current (reset; off from running by en, pd and por_n) | at most 300 nA | 8.64 nA | ff_hot | extracted core | standby |
+| 6 wake-up: en to every period within 1% of settled | at most 500 us | 62.8 us | ff_hot | extracted core with the logic's RTL | wakeup |
+| 7 vdda current excursion from its average, 10 Ohm feed, settled cycles | at most 100 uA | 67.0 uA | tt | extracted core, logic's RTL | supply |
+| stretch: amplifier input noise at 100 Hz, .noise | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
+| wrong Vsync decisions, wake-up and three frames, whole macro (function_tt, function) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core with the logic's RTL | frame |
+| averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
+| logic bench failures, RTL and Yosys netlist (logic_bench) | 0 | 0 of 300,228 checks (RTL) and of 300,306 (Yosys netlist) | | model with the logic | logic |
+| flow: worst setup, hold, recovery and removal slack, 5% derate (flow_slack) | at least 0 ns | 0.229 ns (hold) | fast Liberty corner | routed netlist | flow |
+| flow: routing, antenna, unrouted and placement violations (flow_violations) | 0 | 0 | | routed layout | flow |
+| own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.171 mV | ff_hot | extracted core | mux_drop |
+| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted core | wakeup |
+| own: overshoot after release, of the step | at most 20% | 9.9% | tt | extracted core | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.775 | ss_cold | extracted core | wakeup |
+| own: logic bench on the routed netlist (flow_netlist_logic) | 0 | 0 of 300,283 checks | | routed netlist with the model | flow |
+| own: model against the drawn core at tt alone (model_agreement_tt) | within 1% | +0.209% | tt | model against extracted core | trim_model |
+| drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
+
+signoff marks the trim_model rows "met on the schematic", since that bench also simulates the
+divider, the timing chain and the bias from their schematics at DC (the model's alpha, R and R1);
+its ramps and its agreement runs are the drawn core's extracted netlist. It marks the supply
+bench's rows the same way; that bench's netlist begins with the extracted core.
+The recovery margin of the pass flop (review R3) is 1.841 ns at the fast corner and 5.097 ns at the
+slow corner (flow bench).
+
+## Trim over row 3's grid
+
+Each grid point (the res_high_po body sheet of R, R1 and the divider together at 0.8, 1.0 and 1.2 of
+the kit's nominal; MIM low, nominal and high; heads, res_generic_po and transistors at the corner's
+values) is trimmed on the model at 27 C and 1.8 V by the production search, and its frame limit is
+then read at the chosen code over 1.7, 1.8 and 1.9 V and -40, -5, 27, 63 and 100 C, as one over the
+time between two passes of a Vsync stream. Run: CI run of commit 8976590, trim_model bench.
+
+| film | MIM | tt: code, tick_out reading, limit (Hz) | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.8 | low | 52, 8.491, 8.399 to 8.516 | 59, 8.541, 8.474 to 8.558 | 46, 8.561, 8.442 to 8.601 |
+| 0.8 | nom | 40, 8.575, 8.483 to 8.601 | 46, 8.598, 8.532 to 8.615 | 36, 8.507, 8.389 to 8.546 |
+| 0.8 | high | 31, 8.561, 8.470 to 8.587 | 37, 8.499, 8.434 to 8.516 | 27, 8.571, 8.453 to 8.610 |
+| 1.0 | low | 33, 8.549, 8.429 to 8.592 | 38, 8.598, 8.504 to 8.624 | 29, 8.486, 8.342 to 8.549 |
+| 1.0 | nom | 24, 8.571, 8.452 to 8.614 | 29, 8.525, 8.432 to 8.552 | 21, 8.518, 8.373 to 8.580 |
+| 1.0 | high | 18, 8.484, 8.367 to 8.527 | 22, 8.470, 8.378 to 8.496 | 15, 8.523, 8.379 to 8.585 |
+| 1.2 | low | 21, 8.477, 8.338 to 8.539 | 25, 8.520, 8.405 to 8.558 | 17, 8.589, 8.423 to 8.671 |
+| 1.2 | nom | 14, 8.573, 8.434 to 8.635 | 18, 8.487, 8.374 to 8.525 | 12, 8.420, 8.257 to 8.501 |
+| 1.2 | high | 9, 8.549, 8.409 to 8.610 | 12, 8.542, 8.428 to 8.580 | 7, 8.490, 8.326 to 8.571 |
+
+The limit at each point is lowest at 1.9 V and 100 C. Over the whole grid and the three corners it runs
+from 8.257 to 8.671 Hz, margins +3.22% and +3.65% against row 3's 8.0 and 9.0 Hz.
+
+## Main curves
+
+Drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run of commit 8976590;
+each plot names that run.
+
+![period against trim code](plots/period_code.png)
+
+Period against trim code at tt: the model (its SystemVerilog run in Icarus with the parameters the
+trim_model bench fitted at tt) and the drawn core's settled periods at codes 0, 32 and 63.
+
+![drift with supply and temperature](plots/drift.png)
+
+Period change at code 32 against supply and against temperature at each corner, extracted core,
+with the limits of rows 1 and 2.
+
+![wake-up](plots/wakeup.png)
+
+Each clk period after en against the settled period at each corner, extracted core with the logic,
+with the 1% band of row 6.
+
+![frame limit over the grid](plots/frame_limit.png)
+
+Frame limit at each grid point after trim, lowest and highest over supply and temperature, with
+row 3's window, at each corner (model).
+
+![the drawn oscillator core](ft_osc_core.png)
+
+The drawn oscillator core (layout/ft_osc_core.tcl, `make layout_png`): DRC clean, LVS matched in the
+same CI run (signoff/ft_osc_core.toml).
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
+this clocked circuit is not simulated. The one noise figure is the averaging amplifier's input
+noise at 100 Hz from .noise on its schematic (amp_noise bench), at the amplifier's DC operating
+point with the loop closed through R1 and C1 and the divider's own noise counted: 341, 305 and 371 nV/rtHz at tt, ss_cold and ff_hot, against the stretch limit of 1000 nV/rtHz. It is an
+estimate of the loop's low-frequency error, not a jitter figure.
+
+Estimate of its effect on the frame limit, worked by hand from that figure and not simulated:
+noise at the amplifier's input moves vosc's average, and so the period, as a fraction of vref
+(about 0.72 V at 1.8 V). One interval averages 2^14 periods, about 0.12 s, so noise above about
+10 Hz averages away. Taking the 100 Hz density as flat from 0 to 10 Hz gives about 1.2 uV rms, or
+1.6e-6 of vref. Flicker noise rises below 100 Hz, so this is an order of magnitude, not a bound;
+even a hundred times more is far inside row 3's margins of about 3%. Comparator noise, the kT/C of
+the half-cells' reset and the timing resistor's own noise are outside this estimate; each acts
+cycle by cycle, and one interval sums 2^14 cycles.
+
+## The model
+
+model/ft_osc_model.sv is a timed real-number SystemVerilog model of ft_osc_core (ports en_a,
+preset, trim[5:0], clk). Its header gives its equations: the loaded ramp towards
+Vth = (R1 vdda + R vref)/(R + R1) with tau = C (R || R1), the averaging condition over a half-period
+with the mux's break and the ramp's start, and the preset half-period. Its parameters are never
+typed in: at each corner the trim_model bench runs the divider and the timing chain at DC over supply,
+temperature and film, and the drawn core's ramps in preset (at eight codes with MIM nominal, at codes 0 and 63 with MIM
+low and high, and at code 32 at nine supply and temperature points), fits each quantity as a quadratic in supply and temperature
+(film interpolated between 0.8, 1.0 and 1.2), and writes the file that the model reads
+(`+ft_osc_params=FILE`). model/ft_osc_model_tt.params is that file at tt, generated by
+`make model-params`, which the logic bench reads. The model leaves out the averaging loop's
+settling after the preset release, noise and mismatch.
+
+## Limits of this sign-off
+
+- Open (signoff/pending): vc's step at preset release, met at tt, ss_cold and ff_hot (-7.9 mV worst), misses its own 10 mV limit at six of the eight crossings of the ranges (-17.5 and +13.4 mV, doc/crossings.md, commit 5af9d8e) after three recorded attempts (doc/failures.md). Row 6, whose settling includes that step, is met at every crossing (91.7 us at worst, against 500 us) and at the corners (62.8 us at worst).
+- The frame and wakeup benches co-simulate the RTL of frame_logic with the core on transistors;
+  the synthesised and the routed kit-cell netlists run the logic bench's cases in Icarus, and the
+  supply bench simulates the synthesised netlist on transistors on the core's settled clock.
+- Row 3 is the model's, as the specification asks; the model agrees with the drawn core within
+  -0.359 to +0.209% at codes 0, 32 and 63 at each corner, and the trim range at the grid's two extremes was also run
+  on the drawn core itself (`make trim-extremes`, doc/trim_extremes.md, commit 76f224b).
+- Mismatch is simulated for rows 1 and 2 only (eight fixed-seed samples at tt).
