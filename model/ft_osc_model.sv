@@ -97,16 +97,18 @@ module ft_osc_model #(
              + poly(q + 2, dv, dt) * (f - f0) * (f - f1) / ((f2 - f0) * (f2 - f1));
     endfunction
 
-    // the switched part of the array at a code, x = S/S63 (S: the single-bit steps of the bits on)
-    function automatic real switched(input int code);
-        real s, s63;
+    // S at a code: the sum of the single-bit capacitance steps of the bits that are on (MIM corner mim)
+    function automatic real steps_on(input int code);
+        real s;
         s = 0.0;
-        s63 = 0.0;
-        for (int b = 0; b < 6; b++) begin
-            s63 += cap_bit[6 * mim + b];
+        for (int b = 0; b < 6; b++)
             if (code[b]) s += cap_bit[6 * mim + b];
-        end
-        return s / s63;
+        return s;
+    endfunction
+
+    // the switched part of the array at a code, x = S/S63
+    function automatic real switched(input int code);
+        return steps_on(code) / steps_on(63);
     endfunction
 
     // ramp start after the other cell's mux breaks, s
@@ -122,14 +124,9 @@ module ft_osc_model #(
     // The departure grows with the part of the array that is on:
     //     C = C0 + S (1 + eps S / S63),    eps = (C(63) - C0) / S63 - 1.
     function automatic real cap(input int code, input real dv, input real dt);
-        real s, s63;
-        s = 0.0;
-        s63 = 0.0;
-        for (int b = 0; b < 6; b++) begin
-            s63 += cap_bit[6 * mim + b];
-            if (code[b]) s += cap_bit[6 * mim + b];
-        end
-        return (cap0[mim] + s * (1.0 + cap_eps * s / s63)) * poly(CPOINT, dv, dt);
+        real s;
+        s = steps_on(code);
+        return (cap0[mim] + s * (1.0 + cap_eps * switched(code))) * poly(CPOINT, dv, dt);
     endfunction
 
     // settled half-period, s: the averaging condition solved by bisection
