@@ -40,7 +40,9 @@ echo "logic bench: model parameters $params, logs in $work"
 incomplete=0
 total=0
 
-# Each run: case, variant, plusargs. test_short (the 2^4 divider) except where +short=0 sets 2^14.
+# Each run: case, variant, plusargs. The part has fuse code 24, an intact lock link, pins 0 and
+# test_short high (the 2^4 divider), unless +fuse, +lock, +pins or +short=0 say otherwise; a blown
+# lock link or test_short low gives 2^14.
 runs=(
     "reset por +case=reset +variant=por"
     "reset en +case=reset +variant=en"
@@ -53,15 +55,26 @@ runs=(
     "power_up held_2 +case=power_up +variant=held +seed=2"
     "power_up held_3 +case=power_up +variant=held +seed=3"
     "power_up held_4 +case=power_up +variant=held +seed=4"
+    "power_up held_5 +case=power_up +variant=held +seed=7 +fuse=0 +pins=24"
+    "power_up held_6 +case=power_up +variant=held +seed=8 +fuse=63"
+    "power_up held_7 +case=power_up +variant=held +seed=9 +fuse=1 +pins=32"
+    "power_up held_8 +case=power_up +variant=held +seed=10 +fuse=42"
+    "power_up held_9 +case=power_up +variant=held +seed=47"
     "power_up held_n14 +case=power_up +variant=held +seed=5 +short=0"
+    "power_up held_locked +case=power_up +variant=held +seed=6 +lock=1 +fuse=37 +pins=2"
     "tick short +case=tick +variant=short"
-    "tick n14 +case=tick +variant=n14 +short=0"
-    "widths 1 +case=widths +seed=1"
+    "tick n14 +case=tick +variant=n14 +lock=1"
+    "widths 1 +case=widths +seed=1 +fuse=16 +pins=8"
     "decision_edge 1 +case=decision_edge"
     "off_toggles 1 +case=off_toggles +seed=1"
-    "off_toggles 2 +case=off_toggles +seed=2"
+    "off_toggles 2 +case=off_toggles +seed=2 +fuse=8 +pins=16"
+    "fuse pins0 +case=fuse +variant=pins0 +pins=0 +seed=1"
+    "fuse pins63 +case=fuse +variant=pins63 +pins=63 +seed=2"
+    "short_toggle unlocked +case=short_toggle +variant=unlocked +seed=1"
+    "short_toggle locked +case=short_toggle +variant=locked +seed=2 +lock=1 +fuse=20"
+    "off_read 1 +case=off_read +seed=1"
 )
-cases="reset power_up tick widths decision_edge off_toggles"
+cases="reset power_up tick widths decision_edge off_toggles fuse short_toggle off_read"
 
 # Tool output shown on stdout is indented and loses " = ", so that signoff reads no figure from it.
 quote() {
@@ -141,9 +154,17 @@ netlist() {
         return 1
     fi
     awk '$1 ~ /^sky130_fd_sc_hd__df/ { name = $2; if (name ~ /^\\/) name = name " ";
-         printf "$deposit(dut.%s.buf_Q, $random(seed) & 1);\n", name }' "$file" >"$work/$name/logic_tb_flops.svh"
+         printf "$deposit(dut.%s.buf_Q, rbits(1));\n", name }' "$file" >"$work/$name/logic_tb_flops.svh"
     flops=$(grep -c . "$work/$name/logic_tb_flops.svh")
-    compile "$name" -DNETLIST -DNETLIST_FLOPS="$flops" -I"$work/$name" \
+    # Yosys writes a bus as one port a bit (\trim[0] and so on), OpenROAD as a bus
+    local split=
+    if grep -q '^ *input \\trim\[0\] ' "$file"; then
+        split=-DSPLIT_PORTS
+    elif ! grep -q '^ *input *\[5:0\] *trim *;' "$file"; then
+        echo "logic bench: ERROR: $file declares the trim port neither as a bus nor as split bits"
+        return 1
+    fi
+    compile "$name" -DNETLIST -DNETLIST_FLOPS="$flops" $split -I"$work/$name" \
         -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DSKY130_FD_SC_HD__DLYGATE4SD3_1_FUNCTIONAL_V \
         "$root/benches/dlygate4sd3_model.v" "$file" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"
 }

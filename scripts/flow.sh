@@ -40,8 +40,8 @@ rm -rf "$OUT"/{logs,objects,reports,results}
 RES=$OUT/results/sky130hd/frame_logic/base
 REP=$OUT/reports/sky130hd/frame_logic/base
 
-# Design configuration. The block is 104 cells (1,314 um2) after synthesis: at 25%
-# utilisation the core is 71 um wide, enough for two of the platform's met4 and met5
+# Design configuration. The block is 149 cells (1,973 um2) after synthesis: at 25%
+# utilisation the core is 88 um wide, enough for three of the platform's met4 and met5
 # straps (27 um pitch). HOLD_SLACK_MARGIN makes the flow repair hold 100 ps past zero at both
 # corners. No port budget follows the clock tree (the inputs sit half a period from clk), so
 # timing repair after clock-tree synthesis stays the flow's own. The tree is built on clk alone:

@@ -27,18 +27,39 @@ create_clock -name passed_clk -period 10000 [get_pins {pass_r$_DFF_PP0_/Q}]
 set_clock_groups -asynchronous -group {clk} -group {vsync passed_clk}
 
 # The chip side drives the macro's other inputs through kit gates of drive 2 or more.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {vsync_in en pd por_n test_short}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {vsync_in en pd por_n test_short trim[*]}]
 
 # en, pd and por_n release every clear through en_a. en_a also enables the oscillator core, so
 # clk is stopped while off and its first edge comes a ramp (half a period) or more after the
 # release: their input delay is half a period from clk, both ways, which times the release as
-# recovery and removal on the clk flops. test_short is a strap, static while clk runs.
+# recovery and removal on the clk flops. test_short reaches only short_mode's D, loaded on
+# the edge that ends a read. On a locked part lock_q holds that D at 0 whatever test_short does;
+# on an unlocked part in production test it is changed between reads, so it is timed as a
+# synchronous input half a period from clk, like the others.
 set_input_delay 1000 -clock clk [get_ports {en pd por_n test_short}]
 
-# Outputs are not timed against a clock: en_a and preset go to the analog core, tick_out to the
-# host, vsync_out to the camera's consumer, none of which samples them on clk. Their load is the
-# core's switch gates and the wiring, about 20 fF.
+# fuse_q and lock_q come from the sense cells' latches, which settle within 1 us of fuse_rd
+# rising and hold while it is low. The flops load them on the third clk edge after fuse_rd rose,
+# 6 us or more later, so they are timed as inputs half a period from clk, as en and pd.
+# Each cell drives q through an inverter of 0.42/0.6 um devices, weaker than any kit cell, so
+# its edge is set directly: about 30 kOhm into the input buffer and some 10 fF of wire is about
+# 0.7 ns 10 to 90% (an estimate), taken as 1.0 ns.
+set_input_delay 1000 -clock clk [get_ports {fuse_q[*] lock_q}]
+set_input_transition 1.0 [get_ports {fuse_q[*] lock_q}]
+
+# The trim pins are straps from the host and reach no flop: each passes through the OR into
+# the code output, which sets the half-cells' capacitance and is sampled by nothing on clk. A
+# change only alters the oscillator's next ramp, so no clock relates to it and the path is not
+# timed. The transition and capacitance limits still apply to its cells, from the buf_2 drive above.
+set_false_path -from [get_ports {trim[*]}]
+
+# Outputs are not timed against a clock: en_a, preset and the code go to the analog core,
+# fuse_rd to the sense cells, tick_out and locked to the host, vsync_out to the camera's
+# consumer, none of which samples them on clk. Their load is the switch gates and the wiring,
+# about 20 fF; the read strobe runs to all seven sense cells, about 50 fF as the whole-macro
+# decks model it.
 set_load 0.02 [all_outputs]
+set_load 0.05 [get_ports fuse_rd]
 
 # R3: the pass flop is released by vsync_in rising and clocked by the same edge delayed to vs_d1;
 # pass_r is released by vs_d1 and clocked by vs_d2, and takes pass's data on that edge. These are

@@ -17,6 +17,10 @@ with open(os.path.join(CASE, "tiny.v"), encoding="utf-8") as handle:
     TINY = handle.read()
 with open(os.path.join(CASE, "tiny.spice"), encoding="utf-8") as handle:
     EXPECTED = handle.read()
+with open(os.path.join(CASE, "bus.v"), encoding="utf-8") as handle:
+    BUS = handle.read()
+with open(os.path.join(CASE, "bus.spice"), encoding="utf-8") as handle:
+    BUS_EXPECTED = handle.read()
 
 
 def run(verilog_text, extra=(), kit=KIT_SPICE, verilog_path=None):
@@ -58,6 +62,17 @@ def must_fail(verilog_text, extra=(), **keywords):
 
 def wrong_port_order():
     return must_fail(TINY, ["--ports", "reset_n clk d q y"])
+
+
+def split_bus_ports():
+    # one port a bit, named by bus and bit as the Makefile's port list gives them
+    code, text, error = run(BUS, ["--ports", "trim_0 trim_1 code_0 code_1"])
+    body = "".join(text.splitlines(keepends=True)[1:]) if text else ""
+    return code == 0 and body == BUS_EXPECTED, error or "output differs from bus.spice"
+
+
+def split_bus_bits_swapped():
+    return must_fail(BUS, ["--ports", "trim_1 trim_0 code_0 code_1"])
 
 
 def missing_verilog():
@@ -114,6 +129,8 @@ TESTS = [
     known_answer,
     kit_pin_order,
     wrong_port_order,
+    split_bus_ports,
+    split_bus_bits_swapped,
     missing_verilog,
     missing_kit,
     garbled_kit,

@@ -34,7 +34,10 @@ run_case rtl "$root/benches/dlygate4sd3_model.v" "$root/benches/clkbuf4_model.v"
 # The kit's own model of the delay cell has no delay, so its guard is set to keep the test model.
 netlist=$root/build/logic/frame_logic.v
 if [ -f "$netlist" ]; then
-    run_case netlist -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DSKY130_FD_SC_HD__DLYGATE4SD3_1_FUNCTIONAL_V "$root/benches/dlygate4sd3_model.v" \
+    # Yosys writes each bus as one port a bit
+    split=
+    grep -q '^ *input \\trim\[0\] ' "$netlist" && split=-DSPLIT_PORTS
+    run_case netlist $split -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DSKY130_FD_SC_HD__DLYGATE4SD3_1_FUNCTIONAL_V "$root/benches/dlygate4sd3_model.v" \
         "$netlist" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"
 else
     failed=$((failed + 1))

@@ -1,18 +1,79 @@
 // Frame stimulus around frame_logic in Icarus, behavioural clock
 `timescale 1ns/1ps
 
+// frame_logic with its buses whole, on the RTL or on Yosys' netlist (one port a bit)
+module logic_stim_dut (
+    input  wire clk,
+    input  wire en,
+    input  wire pd,
+    input  wire por_n,
+    input  wire test_short,
+    input  wire vsync_in,
+    input  wire [5:0] trim,
+    input  wire [5:0] fuse_q,
+    input  wire lock_q,
+    output wire vsync_out,
+    output wire tick_out,
+    output wire en_a,
+    output wire preset,
+    output wire fuse_rd,
+    output wire [5:0] code,
+    output wire locked
+);
+
+`ifdef SPLIT_PORTS
+    frame_logic core (
+        .clk(clk),
+        .en(en),
+        .pd(pd),
+        .por_n(por_n),
+        .test_short(test_short),
+        .vsync_in(vsync_in),
+        .\trim[0] (trim[0]),
+        .\trim[1] (trim[1]),
+        .\trim[2] (trim[2]),
+        .\trim[3] (trim[3]),
+        .\trim[4] (trim[4]),
+        .\trim[5] (trim[5]),
+        .\fuse_q[0] (fuse_q[0]),
+        .\fuse_q[1] (fuse_q[1]),
+        .\fuse_q[2] (fuse_q[2]),
+        .\fuse_q[3] (fuse_q[3]),
+        .\fuse_q[4] (fuse_q[4]),
+        .\fuse_q[5] (fuse_q[5]),
+        .lock_q(lock_q),
+        .vsync_out(vsync_out),
+        .tick_out(tick_out),
+        .en_a(en_a),
+        .preset(preset),
+        .fuse_rd(fuse_rd),
+        .\code[0] (code[0]),
+        .\code[1] (code[1]),
+        .\code[2] (code[2]),
+        .\code[3] (code[3]),
+        .\code[4] (code[4]),
+        .\code[5] (code[5]),
+        .locked(locked)
+    );
+`else
+    frame_logic core (.*);
+`endif
+
+endmodule
+
 module logic_stim_top;
 
     localparam real HALF_PERIOD_NS = 3550.0;
     localparam integer CYCLES = 150;
-    localparam integer PRESET_EDGES = 8;
+    localparam integer PRESET_EDGES = 11;
     localparam integer OPEN_EDGES = 16 + 3;
 
     reg clk = 1'b0;
     reg por_n = 1'b1;
     reg started = 1'b0;
     wire [10:0] drive;
-    wire vsync_out, tick_out, en_a, preset;
+    wire vsync_out, tick_out, en_a, preset, fuse_rd, locked;
+    wire [5:0] code;
 
     integer passed_checks = 0;
     integer failed_checks = 0;
@@ -32,17 +93,24 @@ module logic_stim_top;
         .drive(drive)
     );
 
-    frame_logic dut (
+    // an unlocked part with fuse code 24: test_short gives the 2^4 divider
+    logic_stim_dut dut (
         .clk(clk),
         .en(drive[1] || !started),
         .pd(1'b0),
         .por_n(por_n),
         .test_short(1'b1),
         .vsync_in(drive[0]),
+        .trim(6'd0),
+        .fuse_q(6'd24),
+        .lock_q(1'b0),
         .vsync_out(vsync_out),
         .tick_out(tick_out),
         .en_a(en_a),
-        .preset(preset)
+        .preset(preset),
+        .fuse_rd(fuse_rd),
+        .code(code),
+        .locked(locked)
     );
 
     // Second instance: a pass late in the count, when the terminal count falls between the
@@ -52,17 +120,23 @@ module logic_stim_top;
     wire gap_out;
     integer gap_passes = 0;
 
-    frame_logic gap_dut (
+    logic_stim_dut gap_dut (
         .clk(clk),
         .en(gap_en),
         .pd(1'b0),
         .por_n(1'b1),
         .test_short(1'b1),
         .vsync_in(gap_vsync),
+        .trim(6'd0),
+        .fuse_q(6'd24),
+        .lock_q(1'b0),
         .vsync_out(gap_out),
         .tick_out(),
         .en_a(),
-        .preset()
+        .preset(),
+        .fuse_rd(),
+        .code(),
+        .locked()
     );
 
     always @(posedge gap_out) gap_passes = gap_passes + 1;
@@ -79,9 +153,9 @@ module logic_stim_top;
     end
 
     // unknown outputs
-    always @(vsync_out or tick_out or en_a or preset or posedge clk) begin
+    always @(vsync_out or tick_out or en_a or preset or fuse_rd or code or locked or posedge clk) begin
         #2.0;
-        if (started && ^{vsync_out, tick_out, en_a, preset} === 1'bx) begin
+        if (started && ^{vsync_out, tick_out, en_a, preset, fuse_rd, code, locked} === 1'bx) begin
             unknown = unknown + 1;
             $display("logic_stim_top: unknown output at %0.3f us", $realtime / 1000.0);
         end
@@ -107,7 +181,7 @@ module logic_stim_top;
     end
 
     // edges from e1 to open
-    always @(posedge dut.passed) passed_seen = 1'b1;
+    always @(posedge dut.core.passed) passed_seen = 1'b1;
 
     always @(negedge en_a) begin
         since_e1 = -1;
@@ -123,7 +197,7 @@ module logic_stim_top;
         end
     end
 
-    always @(posedge dut.open) begin
+    always @(posedge dut.core.open) begin
         open_rises = open_rises + 1;
         if (since_e1 >= 0) begin
             $display("logic_stim_top: open rose on edge e1 + %0d", since_e1);
@@ -155,7 +229,7 @@ module logic_stim_top;
         check(drive[10] === 1'b1, "frame sequence finished");
         check(drive[9:2] === 8'd0, "frame stimulus errors");
         check(unknown == 0, "no unknown output after reset");
-        check(wakes == 2 && preset_wrong == 0, "preset released on edge 8");
+        check(wakes == 2 && preset_wrong == 0, "preset released on edge 11");
         check(open_rises > 0 && open_wrong == 0, "open on edge e1 + 19");
         check(gap_passes == 1, "no reopening before the restart");
         $display("logic_stim_top: errors %0d, wakes %0d, open rises %0d", drive[9:2], wakes, open_rises);
