@@ -4,9 +4,9 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch
+CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch ft_fuse_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
+LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so build/logic/fuse_rtl.so
 
 .PHONY: all netlist logic layout model-params layout_png demo check unit signoff pending crossings clean datasheet-plots
 
@@ -43,7 +43,9 @@ doc/ft_osc_core.png: build/layout/ft_osc_core.gds scripts/layout_png.py
 logic: $(LOGIC)
 
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LOGIC_PORTS := clk en pd por_n test_short vsync_in vsync_out tick_out en_a preset
+LOGIC_PORTS := clk en pd por_n test_short vsync_in $(foreach b,0 1 2 3 4 5,trim_$(b)) \
+  $(foreach b,0 1 2 3 4 5,fuse_q_$(b)) lock_q vsync_out tick_out en_a preset fuse_rd \
+  $(foreach b,0 1 2 3 4 5,code_$(b)) locked
 
 build/logic/frame_logic.v: rtl/frame_logic.sv scripts/synth_logic.tcl
 	@mkdir -p build/logic
@@ -57,7 +59,7 @@ build/logic/frame_logic.spice: build/logic/frame_logic.v scripts/logic_spice.py
 # whole-macro benches. Verilator is used because Icarus cannot step back when ngspice rejects a
 # time step, and reports each such case as an error. vlnggen names its output after the first
 # .v file (here the clock buffer model), so each library is built in a folder of its own and renamed.
-VLNGGEN := ngspice -- vlnggen --timing -Wno-fatal -Wno-lint -Wno-style
+VLNGGEN := ngspice -- vlnggen --timing --x-initial-edge -Wno-fatal -Wno-lint -Wno-style
 CELL_MODELS := benches/clkbuf4_model.v benches/dlygate4sd3_model.v
 
 # $(call verilate,TOP) builds the prerequisites into the target with top module TOP.
@@ -74,8 +76,11 @@ build/logic/frame_rtl.so: benches/frame_cosim.sv benches/frame_stim.sv rtl/frame
 build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
 	$(call verilate,logic_cosim)
 
-# whole macro at typical: wake-up and Vsync blocking on the short divider
-demo: netlist logic
+build/logic/fuse_rtl.so: benches/fuse_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
+	$(call verilate,fuse_cosim)
+
+# whole macro at typical: wake-up and Vsync blocking on the short divider, on the drawn core
+demo: netlist logic layout
 	signoff sim signoff/frame_timer.toml frame --corner tt
 	@grep '^frame_stim' build/signoff/frame_timer.sim.frame/spec/frame/tt/run.log
 

@@ -1,11 +1,14 @@
-* frame: wake-up and Vsync blocking of the whole macro on the short divider, code 0
+* frame: wake-up and Vsync blocking of the whole macro on the short divider, code 0, links intact
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
+.include ../build/xschem/ft_fuse_sense.spice
 .option method=gear klu
 .param vdd=1.8 vccd=1.8
 
 vsa vdda 0 {vdd}
 vss vssa 0 0
+vsc vccd 0 {vccd}
+vsd vssd 0 0
 .include bias_source.inc
 
 * Frame logic as RTL in Verilator, with the Vsync source and checker, which counts
@@ -14,28 +17,27 @@ vss vssa 0 0
 * finished at its end. d_cosim lists vector bits MSB first.
 abridge_clk [clk] [clk_d] clk_bridge
 .model clk_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-alogic [clk_d] [finished_d err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
+alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d clk_d]
++ [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d
++ finished_d err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
 .model frame_cosim d_cosim simulation="$ROOT/build/logic/frame_rtl.so"
 
 .include logic_drivers.inc
 abridge_done [finished_d err7 err6 err5 err4 err3 err2 err1 err0] [finished count7 count6 count5 count4 count3 count2 count1 count0] done_bridge
 .model done_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
-* code 0, the fastest clock
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
+* Code 0, the fastest clock: every link intact, and the trim pins left open on their
+* pull-downs. The part is unlocked, so the logic honours test_short from the first read.
+.include fuse_bank.inc
 
-xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
+xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
 cw_clk clk 0 3f
 
-.save v(clk) v(en_a) v(preset) v(finished) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.save v(clk) v(en_a) v(preset) v(rd) v(code0) v(code5) v(finished) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 * The run stops when the sequence has finished. tstop is the slowest case, ss_cold, with 25%
-* margin: 133 edges of its 6.2 us period at code 0 (R at +20% would take 990 us).
-.tran 50n 1.05m
+* margin: 133 edges of its 6.2 us period at code 0, and the six read periods at code 63 after
+* the two wakes, about 12 us each (R at +20% would take 1.08 ms).
+.tran 50n 1.1m
 
 .control
 stop when v(finished) > 0.5

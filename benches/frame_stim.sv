@@ -80,7 +80,9 @@ module frame_stim #(
     end
 
     // vsync_out monitor
-    always @(posedge vsync_out) begin
+    // The library is built with --x-initial-edge, so that the logic's flops see off rise at
+    // time 0; that start-up event also wakes this block with vsync_out low, and is no rise.
+    always @(posedge vsync_out) if (vsync_out === 1'b1) begin
         out_rise = $realtime;
         if (!vsync_in)
             fail("vsync_out without vsync_in");

@@ -1,12 +1,13 @@
 * One off state of the standby deck, read over the last half of its off_time: the core must
 * have stopped (clk and en_a low, vc discharged), and the current must have settled, the
-* means of the last two quarters within 2% or 1 nA.
+* means of the last two quarters within 2% or 1 nA. The current is vdda's and ibias's, and the
+* seven fuse sense cells' on vccd (the logic is RTL, so draws none here).
   let points = length(time)
   let off_stop = time[points - 1]
   let quarter = off_time/4
   let from_early = off_stop - 2*quarter
   let from_late = off_stop - quarter
-  let idda = -i(vsa) + i(vibias)
+  let idda = -i(vsa) + i(vibias) - i(vsc)
   let early_na = -1
   let late_na = -1
   meas tran early_na avg idda from=$&from_early to=$&from_late
@@ -35,7 +36,7 @@
         else
           let disabled[mode] = late_na
           let defined = defined + 1
-          echo "standby: off state $&mode (0 reset, 1 en, 2 pd, 3 por_n), vdda and ibias $&late_na nA"
+          echo "standby: off state $&mode (0 reset, 1 en, 2 pd, 3 por_n), vdda, ibias and sense cells $&late_na nA"
         end
       end
     end

@@ -1,4 +1,4 @@
-* supply_core: vdda current and its excursion, core with the frame logic as RTL, vdda fed through 10 Ohm, code 32
+* supply_core: vdda current and its excursion, core with the frame logic as RTL and the fuse read, vdda fed through 10 Ohm, code 32
 .include "@HEADER@"
 .include "@NETLIST@"
 * the core comes in @NETLIST@: the drawn core as extracted, listed in the bench's cell
@@ -7,6 +7,8 @@
 vsa vdda_src 0 {vdd}
 rsa vdda_src vdda 10
 vss vssa 0 0
+vsc vccd 0 {vccd}
+vsd vssd 0 0
 .include "@ROOT@/benches/supply_inputs.inc"
 
 * chip-side inputs through 2 kOhm with 5 ns edges; en rises at 2 us, then the logic presets the core
@@ -25,11 +27,12 @@ rin_vs vs_src vsync_in 2k
 * taken from the kit cells in supply_logic.sp.
 abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
 .model in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-alogic [vs_d ts_d por_d pd_d en_d clk_d] [preset_d en_a_d tick_d vsync_out_d] logic_cosim
+alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_d ts_d por_d pd_d en_d clk_d]
++ [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d preset_d en_a_d tick_d vsync_out_d] logic_cosim
 .model logic_cosim d_cosim simulation="@ROOT@/build/logic/logic_rtl.so"
 .include "@ROOT@/benches/logic_drivers.inc"
 
-xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
+xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
 * the logic's clock buffer input
 cw_clk clk 0 3f
 

@@ -14,15 +14,18 @@
    its nine points; the capacitances become a code-0 value and one step a bit for each MIM
    corner. The parameters go to ft_osc_model.params in the run folder.
 3. The model (model/ft_osc_model.sv) runs in Icarus with the frame logic (benches/trim_search_tb.sv):
-   its period at codes 0, 32 and 63 at the corner, the production trim search at 27 C and 1.8 V
+   its period at codes 0, 32 and 63 and at every code at the corner, the production trim search
+   at 27 C and 1.8 V
    for every grid point (film 0.8, 1.0, 1.2; MIM low, nominal, high; heads, res_generic_po and
    transistors at the corner's), and the frame limit at the chosen code over 1.7 to 1.9 V and
    -40 to 100 C.
 4. trim_model_core.sp: the drawn core's settled period at codes 0, 32 and 63 at the corner.
 
-Prints frame_limit_hz (the lowest and the highest limit over the grid and the ranges) and
-period_error_pct (the model's error of largest size against the drawn core), with the grid,
-the codes and the margins as text. Exits non-zero when any run fails or any figure is missing.
+Prints frame_limit_hz (the lowest and the highest limit over the grid and the ranges),
+period_error_pct (the model's error of largest size against the drawn core) and bit_step_pct
+(the smallest period step from a code to that code with one more bit set, over all 64 codes:
+positive means a trim pin can only lower the limit), with the grid, the codes and the margins
+as text. Exits non-zero when any run fails or any figure is missing.
 """
 
 import concurrent.futures
@@ -413,6 +416,19 @@ def main():
     print(f"frame_limit_hz = {low:.6f}")
     print(f"frame_limit_hz = {high:.6f}")
     print(f"period_error_pct = {max(errors, key=abs):.4f}")
+    step, code, bit = smallest_bit_step(model["codes"])
+    print(f"smallest period step for one added bit: {step:+.4f}% from code {code} with bit {bit} set "
+          f"({model['codes'][code] * 1e6:.4f} to {model['codes'][code | 1 << bit] * 1e6:.4f} us)")
+    print(f"bit_step_pct = {step:.6f}")
+
+
+def smallest_bit_step(periods):
+    """The smallest relative period step, %, from a code to that code with one more bit set."""
+    if sorted(periods) != list(range(64)):
+        raise ValueError("the model's periods do not cover codes 0 to 63")
+    steps = [((periods[code | 1 << bit] / periods[code] - 1) * 100, code, bit)
+             for code in range(64) for bit in range(6) if not code & 1 << bit]
+    return min(steps)
 
 
 def run_model(out, params, vdd0, temp0, film, mim):
@@ -436,21 +452,24 @@ def run_model(out, params, vdd0, temp0, film, mim):
     text = read(run_log)
     if result.returncode != 0 or not re.search(r"^done$", text, re.M):
         raise RuntimeError(f"the model's run did not finish (see {run_log})")
-    found = {"agree": {}, "grid": {}, "limits": {}}
+    found = {"agree": {}, "codes": {}, "grid": {}, "limits": {}}
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] == "agree" and len(words) == 3:
             found["agree"][int(words[1])] = float(words[2])
+        elif words[0] == "code" and len(words) == 3:
+            found["codes"][int(words[1])] = float(words[2])
         elif words[0] == "grid" and len(words) == 5:
             found["grid"][(float(words[1]), words[2])] = (int(words[3]), float(words[4]))
         elif words[0] == "limit" and len(words) == 6:
             found["limits"].setdefault((float(words[1]), words[2]), {})[
                 f"{float(words[3]):.2f} V, {float(words[4]):g} C"] = float(words[5])
-        elif words[0] in ("agree", "grid", "limit"):
+        elif words[0] in ("agree", "code", "grid", "limit"):
             raise ValueError(f"{run_log}: unreadable line {line!r}")
-    if sorted(found["agree"]) != AGREEMENT_CODES or len(found["grid"]) != 9 or \
+    if sorted(found["agree"]) != AGREEMENT_CODES or sorted(found["codes"]) != list(range(64)) or \
+            len(found["grid"]) != 9 or \
             any(len(values) != 15 for values in found["limits"].values()) or len(found["limits"]) != 9:
         raise ValueError(f"{run_log}: the model's run printed too few results")
     return found

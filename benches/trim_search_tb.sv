@@ -2,12 +2,14 @@
 // frame logic (rtl/frame_logic.sv), as in the macro. benches/trim_model.py runs it once a corner
 // with the parameters fitted at that corner, and reads the lines that it prints:
 //   agree CODE PERIOD_S             the model's settled period at the corner, codes 0, 32, 63
+//   code CODE PERIOD_S              the same at every code 0 to 63, for the step of each added bit
 //   grid FILM MIM CODE TICK_S       the production trim search's choice at 27 C and 1.8 V
 //   limit FILM MIM VDD TEMP HZ      the frame limit at that code over supply and temperature
 //   done
 // The trim search reads tick_out with vsync_in low, as production does (second reading, case 1):
 // tick_out is a square wave of 2^14 clk periods, and the frame limit read is 1/(its period). It
-// takes the lowest code (the highest limit) whose limit read is not above the target. The frame
+// takes the lowest code (the highest limit) whose limit read is not above the target, trimmed on
+// the pins of an unburnt part (fuse links intact, lock intact), as production does. The frame
 // limit itself is read as the logic makes it: the time between two passing Vsyncs with Vsyncs
 // arriving every 2 us (1 us high) around the decision edge, which counts the crossing latency of
 // the passed flag too.
@@ -21,16 +23,19 @@ module trim_search_tb;
 
     logic en = 1'b1, pd = 1'b0, por_n = 1'b1, vsync_in = 1'b0;
     logic [5:0] trim = '0;
-    wire clk, en_a, preset, vsync_out, tick_out;
+    wire clk, en_a, preset, vsync_out, tick_out, fuse_rd, locked;
+    wire [5:0] code;
 
     // the parameter file is named by +ft_osc_params=FILE (see the model)
     ft_osc_model model (
-        .en_a(en_a), .preset(preset), .trim(trim), .clk(clk)
+        .en_a(en_a), .preset(preset), .trim(code), .clk(clk)
     );
 
     frame_logic logic_under_test (
         .clk(clk), .en(en), .pd(pd), .por_n(por_n), .test_short(1'b0), .vsync_in(vsync_in),
-        .vsync_out(vsync_out), .tick_out(tick_out), .en_a(en_a), .preset(preset)
+        .trim(trim), .fuse_q(6'b000000), .lock_q(1'b0),
+        .vsync_out(vsync_out), .tick_out(tick_out), .en_a(en_a), .preset(preset),
+        .fuse_rd(fuse_rd), .code(code), .locked(locked)
     );
 
     real corner_vdd, corner_temp, corner_film;
@@ -127,6 +132,12 @@ module trim_search_tb;
             $display("agree %0d %.9e", trim, period);
             $fflush();
         end
+        for (int c = 0; c < 64; c++) begin
+            trim = c[5:0];
+            settled_period(period);
+            $display("code %0d %.9e", c, period);
+        end
+        $fflush();
 
         // the production trim search at each grid point, then the limit over the ranges
         for (int f = 0; f < 3; f++)

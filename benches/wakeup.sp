@@ -1,11 +1,14 @@
-* wakeup: period settling from en rising, oscillator core with the frame logic, code 32
+* wakeup: period settling from en rising, oscillator core with the frame logic and the fuse read, code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
+.include ../build/xschem/ft_fuse_sense.spice
 .option method=gear klu
 .param vdd=1.8 vccd=1.8
 
 vsa vdda 0 {vdd}
 vss vssa 0 0
+vsc vccd 0 {vccd}
+vsd vssd 0 0
 .include bias_source.inc
 
 * chip-side inputs: en rises at 5 us, product settings otherwise
@@ -18,20 +21,18 @@ vvs vsync_in 0 0
 * frame logic as RTL in Verilator; d_cosim lists vector bits MSB first
 abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
 .model in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-alogic [vs_d ts_d por_d pd_d en_d clk_d] [preset_d en_a_d tick_d vsync_out_d] logic_cosim
+alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_d ts_d por_d pd_d en_d clk_d]
++ [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d preset_d en_a_d tick_d vsync_out_d] logic_cosim
 .model logic_cosim d_cosim simulation="$ROOT/build/logic/logic_rtl.so"
 
 .include logic_drivers.inc
 
-* code 32
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-bt5 t5 0 v = v(vdda)
+* Code 32 on the trim pins (t5 driven high, the others open on their pull-downs) and every
+* link intact: an unlocked part, which runs code 63 until the read at wake ends.
+vt5 t5 0 {vccd}
+.include fuse_bank.inc
 
-xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
+xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(clk) v(preset) v(xcore.vc)
