@@ -3,7 +3,7 @@
 * 1 steps the temperature, 0 the supply vsup. Each point is read once settled (settle.inc);
 * the drifts are the two ends against the reference.
 let rise_budget = 120
-let preset_rises = 3
+let preset_rises = 1
 let settle_tolerance = 2e-4
 let run_end = 1.3m
 let period = vector(3)

@@ -1,7 +1,9 @@
 * core_temp: settled oscillator core period at 27, -40 and 100 C, code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
-.option reltol=1e-4 method=gear klu
+* chgtol 3e-14: at the default 1e-14 the extracted core's fF nodes held ngspice to ns steps for
+* about 200 ns after each edge; at tt the settled periods stay within 0.005% of a reltol 1e-5 run
+.option reltol=1e-4 method=gear klu chgtol=3e-14
 .param vdd=1.8
 .include core_drift.inc
 

@@ -1,7 +1,7 @@
 * mux_drop: largest drop across the vosc mux over a settled cycle, oscillator core alone, code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 .param vdd=1.8
 
 vsup vdda 0 {vdd}
@@ -26,10 +26,31 @@ xcore vdda vssa ibias en_a preset t0 t1 t2 t3 t4 t5 clk ft_osc_core
 cw_clk clk 0 3f
 
 .save v(vdda) v(clk) v(xcore.vc) v(xcore.ra) v(xcore.rb) v(xcore.vosc)
+* tstop only ends a clock that has stopped; the run stops once the cycle read is complete
 .tran 20n 320u
 
 .control
+* run to the clk fall after rise 21, past the last ramp read (0.3 of a phase after that rise)
+let run_end = 320u
+delete all
+stop when time > 0.5u
 run
+let rises = 0
+let now = 0
+while rises < 22 and now < run_end
+  delete all
+  stop when v(clk) < 0.5
+  resume
+  if rises < 21
+    delete all
+    stop when v(clk) > 0.9
+    resume
+  end
+  let points = length(time)
+  let now = time[points - 1]
+  let rises = rises + 1
+end
+delete all
 let half = 0.5*v(vdda)[0]
 
 * cycle 20 from the start, twelve past the preset release at the slowest corner;
@@ -69,6 +90,9 @@ let to_b = top_at_b - 0.01*guard_b
 let to_a = top_at_a - 0.01*guard_a
 if to_b < from_b + 0.5*guard_b or to_a < from_a + 0.5*guard_a
   echo Error: a ramp does not span its phase
+end
+if end_a >= now
+  echo Error: the run stopped before the last ramp read
 end
 let drop_b = abs(v(xcore.rb) - v(xcore.vosc))
 let drop_a = abs(v(xcore.ra) - v(xcore.vosc))

@@ -1,6 +1,6 @@
 * Settle check of the core decks, included once for each operating point ($point). One
 * transient, stopped at each clk rise. With preset_rises above 0 the deck's own sequence
-* releases preset on that rise: the product holds it for eight, but the preset switches bring vc
+* releases preset on that rise: the product holds it for eleven, but the preset switches bring vc
 * to vpre within the first, and this check, not the preset, decides when a period is read. With
 * preset_rises 0 the logic releases it, seen at a rise as preset below 0.5 V. From the release
 * on, each rise compares the mean period of the last 16 periods with that of the 16 before

@@ -5,7 +5,7 @@
 * mux's break and the latch's delay from ramp.txt.
 .include @HEADER@
 .include @NETLIST@
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 
 vsup vdda 0 @VDD@
 vss vssa 0 0
