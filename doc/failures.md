@@ -294,3 +294,81 @@ step their CPU time fell under 5% and their periods moved 0.05 to 0.1%. Fix kept
 100 ns maximum step (their fits move the model's periods under 0.04% at each corner), two runs at
 once, and the fault judged on the own row model_agreement_tt. CI run of 8976590: 135.9 ngspice
 CPU-minutes (trim_model 24.9) and 1302 s.
+
+## Read path: no read after a pass's restart
+Cause: the first read sequence read the links at wake and at each terminal count only. After a
+random start with por_n held high (the logic bench's power_up held case, seed 47), a random
+passed flag let a Vsync pass on edge 3; the restart put off the next terminal count, and the
+random code 49 stayed in force through the second interval, until edge 25 on the 2^4 divider
+(edge 16394 on the routed netlist's 2^14 run).
+Fix: a read also starts on the edge that ends a restart (p_s2 high, p_s1 low), the count's zero
+after a pass, so every interval after the first runs on the fuse code. The logic bench now
+predicts a read there and fails an RTL that leaves it out.
+
+## Co-simulated logic never reset at time zero
+Cause: Verilator starts every flop at 0 and, with off already high at time zero, runs no edge
+of it, so the asynchronous reset of frame_logic never acted in the frame, wakeup, standby and
+supply decks. The old registers all reset to 0 and hid it; the read path's reset to code 63,
+locked and a read pending did not happen, fuse_rd never rose and the frame bench read 7 wrong
+decisions at tt (the part stayed on the 2^14 divider).
+Fix: every d_cosim library is built with --x-initial-edge, so the reset edge comes at time
+zero as in an event-driven simulator. frame_stim's vsync_out check ignores the start-up event,
+at which vsync_out is still low.
+
+## Pin pull-downs: long nfets fail the ss model at -40 C
+Cause: a pull-down of nfet_01v8 at L = 20 um stopped ngspice at ss, -40 C ("Pclm is not
+positive"); L = 15 um runs.
+Fix: four nfets of W/L 0.42/15 in series, about 1 uA from a pin held high.
+
+## Fuse sense: a logic pfet at a model bin edge
+Cause: pfet_01v8_hvt at W/L 0.42/0.5, a bin edge of the kit's model, leaked 47 nA at ss, -40 C
+in a first cut of the sense cell's latch and control gates, against 1 nA a cell off.
+Fix: L = 0.6 um, which leaks about 2 pA there; the cell reads 0.16 nA off at ff_hot.
+
+## Fuse sense: read current near its budget at a crossing
+Cause: the sense cell's bias is a pfet diode into two nfets in triode, so its current rises
+about 50% from vccd 1.7 to 1.9 V and with falling temperature. Its worst case lies outside the
+three corners, at ff, -40 C, 1.9 V, which none of the sign-off runs reaches; with the earlier
+triode nfets (L = 2 x 13.5 um) the cell already read 17.8 uA at ss_cold with vccd 1.9 V.
+Fix: L = 2 x 18 um: 18.3 uA at ff, -40 C, 1.9 V (block deck) and 9.0 to 13.2 uA at the three
+corners (fuse_read). The trip voltage fell with it; the trip stays 2.9 to 3.5 kOhm.
+
+## CPU time of the core decks
+Cause: the clean-clone CI run of f37eecb took 174.5 ngspice CPU-minutes on a loaded machine,
+127 of them in core_supply, core_temp, trim_model and mux_drop. Three savings tried on
+them did not work out. Later points of a sweep started from the previous point's settled state
+(the supply stepped at a clk rise, no preset): the step leaves vc further from its settled value
+than the preset tap does, and core_supply at tt settled 46 and 48 rises after it at 1.7 and
+1.9 V, against 40 and 39 from a fresh preset. A 100 ns maximum step: fewer steps on the ramps,
+more rejected steps at the edges, no fewer iterations. chgtol = 1e-13: 34% fewer iterations,
+but the supply drift at tt moved 0.012 points away from a reltol 1e-5 run, against 0.0004 for
+the decks as they were; at 5e-14, 0.004 points.
+Fix: preset released on the first clk rise, not the third (the preset switches hold vc at vpre
+by then: the same rises to settle, periods within 0.0002%); chgtol = 3e-14 in the core drift
+decks and the agreement runs (15% fewer iterations; at tt the drift decks' settled periods are
+within 0.005% of reltol 1e-5 runs, and those of the agreement runs at codes 0, 32 and 63 closer
+to them than before); KLU in mux_drop and the trim_model ramps; mux_drop
+stops at the clk fall after the cycle it reads instead of running to 320 us. HEAD and the change
+run side by side on one machine (signoff sim, ngspice CPU seconds of each run, trim_model the sum
+of its decks; drifts in %, before -> after):
+
+| bench | corner | CPU before, s | CPU after, s | figures before -> after |
+|---|---|---|---|---|
+| core_supply | tt | 142.9 | 119.5 | -0.1460, +0.1167 -> -0.1464, +0.1163 |
+| core_supply | ss_cold | 176.3 | 145.0 | -0.1374, +0.1091 -> -0.1377, +0.1087 |
+| core_supply | ff_hot | 150.1 | 117.4 | -0.2353, +0.1591 -> -0.2361, +0.1607 |
+| core_supply | tt, samples 1 and 2 | 139.0, 147.9 | 111.7, 110.8 | -0.1524, +0.1219 -> -0.1535, +0.1222; -0.1625, +0.1298 -> -0.1633, +0.1307 |
+| core_temp | tt | 148.3 | 124.0 | -0.3215, +1.2701 -> -0.3204, +1.2698 |
+| core_temp | ss_cold | 173.2 | 142.7 | -0.2639, +1.2165 -> -0.2618, +1.2157 |
+| core_temp | ff_hot | 143.9 | 111.5 | -0.3142, +1.2789 -> -0.3120, +1.2792 |
+| core_temp | tt, samples 1 and 2 | 143.4, 141.2 | 112.9, 124.5 | -0.3186, +1.2630 -> -0.3179, +1.2625; -0.3221, +1.2517 -> -0.3210, +1.2516 |
+| mux_drop | tt | 69.7 | 29.9 | 0.1155, 0.1026 mV -> 0.1151, 0.1026 mV |
+| mux_drop | ss_cold | 63.0 | 32.3 | 0.1252, 0.1254 mV -> 0.1252, 0.1254 mV |
+| mux_drop | ff_hot | 70.9 | 21.2 | 0.1709, 0.1372 mV -> 0.1680, 0.1426 mV |
+| trim_model | tt | 224.3 | 178.3 | error +0.209 -> +0.212%; limit 8.3376 to 8.6354 -> 8.3382 to 8.6349 Hz |
+| trim_model | ss_cold | 285.3 | 222.4 | error -0.165 -> -0.158%; limit 8.3736 to 8.6245 -> 8.3744 to 8.6244 Hz |
+| trim_model | ff_hot | 254.5 | 200.5 | error -0.359 -> -0.349%; limit 8.2572 to 8.6714 -> 8.2577 to 8.6715 Hz |
+
+Every settled period of the drawn core moved under 0.006%, vc under 0.03 mV, the model's
+periods under 0.009%, and the trim codes over the grid did not change. Over these runs the CPU
+time fell 23%, from 41.2 to 31.7 minutes.
