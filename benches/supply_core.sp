@@ -7,6 +7,7 @@
 vsa vdda_src 0 {vdd}
 rsa vdda_src vdda 10
 vss vssa 0 0
+* the fuse sense cells' own vccd, so that their current is read here, with the read at wake
 vsc vccd 0 {vccd}
 vsd vssd 0 0
 .include "@ROOT@/benches/supply_inputs.inc"
@@ -36,7 +37,7 @@ xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc
 * the logic's clock buffer input
 cw_clk clk 0 3f
 
-.save v(vdda_src) v(clk) v(preset) v(xcore.vc) i(vsa) i(vibias)
+.save v(vdda_src) v(clk) v(preset) v(xcore.vc) i(vsa) i(vibias) i(vsc) i(vt5)
 * The run stops once settled (settle.inc); tstop only ends a clock that has stopped, and is the
 * rise budget at the slowest period, about 10 us at ss_cold.
 .tran 50n 1.3m
@@ -56,6 +57,8 @@ if agreed = 1
   meas tran idda_max max idda from=$&window_start to=$&window_end
   meas tran idda_min min idda from=$&window_start to=$&window_end
   meas tran ibin_avg avg ibin from=$&window_start to=$&window_end
+  meas tran isense_avg avg i(vsc) from=$&window_start to=$&window_end
+  meas tran pin_avg avg i(vt5) from=$&window_start to=$&window_end
   let vdda_level = v(vdda_src)[0]
   let clk_low = 0.1*vdda_level
   let clk_high = 0.9*vdda_level
@@ -69,6 +72,9 @@ if agreed = 1
   end
   let vdda_ua = 1e6*idda_avg
   let ibias_ua = 1e6*ibin_avg
+  let sense_ua = -1e6*isense_avg
+  * the pull-down of a trim pin held high, drawn from the pin's driver
+  let pulldown_ua = -1e6*pin_avg
   let excursion_ua = 1e6*(idda_max - idda_avg)
   if idda_avg - idda_min > idda_max - idda_avg
     let excursion_ua = 1e6*(idda_avg - idda_min)
@@ -77,9 +83,10 @@ if agreed = 1
   let edge_rise = clk_rise/0.8
   let edge_fall = clk_fall/0.8
   let clock_high = 0.5*settled_period - 0.5*(edge_rise + edge_fall)
-  echo ".param clock_period=$&settled_period clock_high=$&clock_high edge_rise=$&edge_rise edge_fall=$&edge_fall clock_level=$&vdda_level vdda_ua=$&vdda_ua ibias_ua=$&ibias_ua" > supply_clock.inc
+  echo ".param clock_period=$&settled_period clock_high=$&clock_high edge_rise=$&edge_rise edge_fall=$&edge_fall clock_level=$&vdda_level vdda_ua=$&vdda_ua ibias_ua=$&ibias_ua sense_ua=$&sense_ua" > supply_clock.inc
   print vdda_ua ibias_ua
   print excursion_ua
+  print sense_ua pulldown_ua
 end
 rusage time
 .endc

@@ -1,14 +1,12 @@
-* supply_logic: vccd current of the frame logic on kit cells and the fuse read path, on the core's settled clock, vccd fed through 10 Ohm
+* supply_logic: vccd current of the frame logic on kit cells, on the core's settled clock, vccd fed through 10 Ohm
 .include "@HEADER@"
 .include "@PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "@ROOT@/build/logic/frame_logic.spice"
-* the sense cell comes in @NETLIST@, listed in the bench's cell
-.include "@NETLIST@"
-.include "@ROOT@/spice/ft_fuse_bank.spice"
 .include supply_clock.inc
 .csparam vdda_ua = vdda_ua
 .csparam ibias_ua = ibias_ua
 .csparam clock_period = clock_period
+.csparam sense_ua = sense_ua
 * The kit flops lose their state when a time step spans a clock edge; chgtol and trtol make
 * ngspice resolve every edge (see doc/failures.md).
 .option method=gear chgtol=1e-16 trtol=1 klu
@@ -33,18 +31,23 @@ rin_vs vs_src vsync_in 2k
 vclk clk_src 0 pulse(0 {clock_level} 3u {edge_rise} {edge_fall} {clock_high} {clock_period})
 rclk clk_src clk 1k
 
-* Code 32 on the trim pins (t5 driven high, the others open on their pull-downs) and every
-* link intact; the pull-down on t5 draws from the pin's driver, not from vccd.
+* Code 32 on the trim pins (t5 high, the others low), and every link intact: the sense
+* cells' outputs low, through the 30 kOhm or so of their output inverters. The sense cells and
+* the pull-downs are simulated in supply_core.sp, whose read at wake gives their current on
+* vccd (sense_ua); here the kit cells alone resolve every clock edge.
 vt5 t5 0 {vccd}
-rlink0 fuse_t0 vssd 1k
-rlink1 fuse_t1 vssd 1k
-rlink2 fuse_t2 vssd 1k
-rlink3 fuse_t3 vssd 1k
-rlink4 fuse_t4 vssd 1k
-rlink5 fuse_t5 vssd 1k
-rlink_lock fuse_lock vssd 1k
-xfuse vccd vssd rd fuse_t0 fuse_t1 fuse_t2 fuse_t3 fuse_t4 fuse_t5 fuse_lock
-+ q0 q1 q2 q3 q4 q5 lock_q t0 t1 t2 t3 t4 t5 test_short ft_fuse_bank
+rt0 vssd t0 2k
+rt1 vssd t1 2k
+rt2 vssd t2 2k
+rt3 vssd t3 2k
+rt4 vssd t4 2k
+rq0 vssd q0 30k
+rq1 vssd q1 30k
+rq2 vssd q2 30k
+rq3 vssd q3 30k
+rq4 vssd q4 30k
+rq5 vssd q5 30k
+rq_lock vssd lock_q 30k
 
 xlogic clk en pd por_n test_short vsync_in t0 t1 t2 t3 t4 t5 q0 q1 q2 q3 q4 q5 lock_q
 + vsync_out tick_out en_a preset rd code0 code1 code2 code3 code4 code5 locked vccd vssd frame_logic
@@ -62,14 +65,15 @@ cw_out vsync_out 0 50f
 cw_tick tick_out 0 50f
 cw_locked locked 0 50f
 
-.save v(vccd_src) v(clk) v(en_a) v(preset) i(vsc) i(vt5)
-.tran 50n {3u + 34*clock_period}
+.save v(vccd_src) v(clk) v(en_a) v(preset) i(vsc)
+.tran 50n {3u + 26*clock_period}
 
 .control
 run
-* cycles 14 to 30: past the read and the eleven of the preset, sixteen of the running divider
+* cycles 14 to 22: past the read and the eleven of the preset, eight of the running divider,
+* over which its three low bits run whole periods (the logic draws about 0.1 uA of row 4's 25)
 meas tran t_first when v(clk)=0.9 rise=14
-meas tran t_last when v(clk)=0.9 rise=30
+meas tran t_last when v(clk)=0.9 rise=22
 meas tran preset_max max v(preset) from=t_first to=t_last
 meas tran en_a_min min v(en_a) from=t_first to=t_last
 let vccd_level = v(vccd_src)[0]
@@ -88,13 +92,9 @@ else
     if iccd_avg - iccd_min > iccd_max - iccd_avg
       let vccd_excursion_ua = 1e6*(iccd_avg - iccd_min)
     end
-    let enabled_ua = vdda_ua + ibias_ua + vccd_ua
+    let enabled_ua = vdda_ua + ibias_ua + vccd_ua + sense_ua
     print vccd_ua vccd_excursion_ua
     print enabled_ua
-    * the pull-down of a trim pin held high, drawn from the pin's driver
-    meas tran pin_avg avg i(vt5) from=t_first to=t_last
-    let pulldown_ua = -1e6*pin_avg
-    print pulldown_ua
   end
 end
 rusage time
