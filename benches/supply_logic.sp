@@ -71,7 +71,7 @@ cw_locked locked 0 50f
 .control
 run
 * cycles 14 to 22: past the read and the eleven of the preset, eight of the running divider,
-* over which its three low bits run whole periods (the logic draws about 0.1 uA of row 4's 25)
+* over which its three low bits run whole periods (the logic draws 0.06 to 1.4 uA of row 4's 25)
 meas tran t_first when v(clk)=0.9 rise=14
 meas tran t_last when v(clk)=0.9 rise=22
 meas tran preset_max max v(preset) from=t_first to=t_last

@@ -6,8 +6,10 @@ specification followed. The built circuit was reviewed twice more, once after it
 and once after the whole specification was built, and the plan of the read path, the clock and
 the whole drawn macro was reviewed before any of it was built. This page keeps, for each
 finding, the failing case, the fix that the design carries and the run or test that shows it
-handled today, or that it is still open. "CI run" is the clean-clone run of .ci/run named in the
-README's results table. Where the design departs from the plan, the reason and the run that
+handled today, or that it is still open. In the tables of the first review, the second reading
+and the first built circuit, "CI run" is the clean-clone run of .ci/run of commit 8976590, which
+made their figures; the tables of E and F name their run, the clean-clone CI run of commit
+391d042 that the README's results table quotes. Where the design departs from the plan, the reason and the run that
 showed it are in doc/design_review.md.
 
 Findings of the first review
@@ -212,17 +214,17 @@ work, the divider's head models and a squared clock into the logic, and stay ope
      - test_short was read live by the terminal count: a one-cycle pulse from the host ended the interval at 2^4 cycles
      - the logic takes test_short into a flag only on the edge that ends a fuse read, and only while the lock link reads intact (short = test_short and not lock); a change between reads does nothing
      - logic bench, case short_toggle (locked: test_short and the pins toggled at random, every tick_out period exactly 2^14 cycles and every pass 2^14 cycles or more apart; unlocked: a change taken only as a read ends); fuse_read, case 1 (locked, test_short 1: no tick_out edge within 2^5 cycles of the read)
-     - handled: CI_E3
+     - handled: logic bench 0 failures in case short_toggle (752,770 checks on the RTL, 752,781 on the Yosys netlist) and fuse_read 0 errors at tt, ss_cold and ff_hot, CI run of commit 391d042
    * - E4
      - the trim pins set the code directly: pins 000000 ran about 14.5 Hz at tt
      - applied code = fuse code OR trim pins, and code 63 from wake until the first read ends; each added bit adds capacitance
      - fuse_read at every corner (cases 1 to 6); logic bench, case fuse (all 128 fuse and lock patterns, with pins 000000 and with pins 111111: the applied code never clears a fuse bit); trim_model's own row trim_bit_step (every added bit lengthens the period, all 64 codes, each corner)
-     - handled: CI_E4
+     - handled: fuse_read 0 errors at every corner; logic bench case fuse 0 failures (69,100 checks on the RTL, 70,599 on the Yosys netlist); trim_bit_step +0.909% at worst (ff_hot, from code 62 with bit 0 set), CI run of commit 391d042
    * - E5
      - make demo needed the core's GDS and did not build it: a fresh clone stopped after 42 s
      - demo depends on netlist, logic and layout; .ci/run runs make demo, then make check, on its clean clone
      - .ci/run
-     - handled: CI_E5
+     - handled: the CI run of commit 391d042 ran make demo (0 wrong decisions) and then make check on its clean clone
 
 Review of the read path, the clock and the whole macro (F1 to F5)
 -----------------------------------------------------------------
@@ -247,12 +249,12 @@ which later work builds; they stay open.
      - the applied code is state that nothing refreshed: a start with por_n held high could leave code 000000 until the next off
      - the links are read at wake, at every terminal count and on the restart after each pass; the code, lock and test-mode flag load as a read ends, so from the second interval on the part runs the fuse code
      - logic bench, case power_up with por_n held high (every flop random, the read path's too): from the second interval on the code equals fuse OR pins and locked equals the lock link
-     - handled: CI_F2
+     - handled: case power_up 0 failures in 15 runs, 11 of them with por_n held high and every flop random (seed 47 among them, the case that found the missing read after a restart, doc/failures.md), CI run of commit 391d042; the RTL without that read fails the bench
    * - F3
      - until the read ended the lock was taken as set, so a test_short sampled at wake was always dropped and the frame bench's three frames would need 0.21 s
      - short = test_short and not lock, taken on the edge that ends a read, so an unburnt part runs 2^4 from the first read
      - frame bench (function_tt, function) on an unburnt part with test_short high; fuse_read, case 5
-     - handled: CI_F3
+     - handled: function_tt and function 0 wrong decisions at tt, ss_cold and ff_hot on an unburnt part with test_short high, and fuse_read case 5, CI run of commit 391d042
    * - F4
      - Magic's extraction joins vssa and vssd through the substrate, so LVS of the whole macro against separate pins fails
      - none yet: the whole macro is not drawn; its logic and sense block will sit in an isolated substrate region
@@ -262,4 +264,4 @@ which later work builds; they stay open.
      - an open trim pin could sit mid-rail in a CMOS input and draw 10 to 40 uA
      - a pull-down of four nfets (W/L 0.42/15) in series on each of t0 to t5 and test_short, so an open pin reads 0 and the fuse code applies exactly; the pull-down's current with the pin high is in the datasheet
      - supply bench with t0 to t4 open and t5 driven high (rows enabled_current and supply_excursion; the pin's current printed as supply.pulldown_ua)
-     - handled: CI_F5
+     - handled: enabled current 11.09 uA at tt with t0 to t4 open; a pin held high draws 0.92 to 0.99 uA over the three corners (supply.pulldown_ua), CI run of commit 391d042

@@ -5,7 +5,10 @@ limit of 8.0 to 9.0 frames per second. Its timebase is an on-chip RC relaxation 
 voltage averaging feedback (VAF), which the host cannot reprogram: the period is set by a
 poly resistor, a MIM capacitor and a resistor ratio, not by comparator delay or a current source.
 A divider of 2^14 oscillator cycles opens a window once per interval, and only a Vsync that rises
-while the window is open reaches `vsync_out`, whole.
+while the window is open reaches `vsync_out`, whole. The trim code comes from seven chip fuse
+links (six code bits and a lock), which the macro reads at wake and at the start of every
+interval. The trim pins are ORed into the fuse code, so the host can lower the limit but never
+raise it, and the short test divider is honoured only while the lock link is intact.
 
 ## Block diagram
 
@@ -21,13 +24,18 @@ while the window is open reaches `vsync_out`, whole.
   +-------------+ rb  [ft_comparator B]                            |          |
   |ft_halfcell B|---->|+  -|                                       |          |
   +-------------+     cmp_b --+                                    |          |
-       ^ chg/rst, trim[5:0]   v                                    |          |
+       ^ chg/rst, code[5:0]   v                                    |          |
        +----------------[ft_osc_switch]-- vosc mux (ra or rb) -----+          |
                           RS latch, cell drivers, preset switches, clk        |
                                | clk                                          |
                                v                                              |
    en, pd, por_n -------->[frame_logic: sky130_fd_sc_hd, vccd]--en_a, preset--+
    vsync_in ------------->  2^14 (2^4) divider, blocking latch  --> vsync_out, tick_out
+   t0..t5, test_short --->  read sequence, code = fuse | pins   --> locked
+   (pull-downs)              |fuse_rd   ^fuse_q, lock_q     |code[5:0] to both half-cells
+                             v          |
+   fuse_t0..t5, fuse_lock -->[ft_fuse_sense x7, vccd] (ft_fuse_bank)
+   (chip fuse links to vssd)
 ```
 
 Each half-cell charges from 0 V through its timing resistor R while the other is reset. The
@@ -39,59 +47,75 @@ materials give alpha a temperature coefficient that cancels most of the timing r
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`, that is `make check`, on a clean clone with
-an empty HOME) of commit 8976590 on 2026-12-25, unless another run is named; doc/signoff_results.md
-holds that run's two tables as signoff wrote them, and doc/datasheet.md gives the macro's datasheet
-with its main curves from the same run. The oscillator core is drawn
-(layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png): its DRC is clean, its LVS matches, and every
-bench that holds the core simulates its extracted netlist (capacitance only), marked "extracted"
+Every figure below comes from the CI run (`.ci/run`, that is `make demo` and then `make check`, on
+a clean clone with an empty HOME) of commit 391d042 on 2026-12-26, unless another run is named;
+doc/signoff_results.md holds that run's two tables as signoff wrote them, and doc/datasheet.md
+gives the macro's datasheet with its main curves from the same run. The oscillator core is drawn (layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png):
+its DRC is clean, its LVS matches, and every bench that holds the core simulates its extracted
+netlist (capacitance only). The fuse sense cells and the pin pull-downs are not drawn yet, so
+signoff marks the rows of the benches that hold them (frame, wakeup, standby, supply, fuse_read)
+"on the schematic"; the core in those benches is still the extracted one, marked "extracted core"
 below. The amplifier benches hold the amplifier with the divider, the bias and copies of the
-core's R1 and C1 devices, from their schematics. In the frame, wakeup and supply benches the frame
-logic is its RTL, co-simulated in Verilator; the supply bench takes the logic's vccd current from
-its kit-cell netlist on transistors, clocked by the core's settled clock. Corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C, res and cap low).
+core's R1 and C1 devices, from their schematics. In the frame, wakeup, standby and supply benches
+the frame logic is its RTL, co-simulated in Verilator, and the seven sense cells read intact links
+at wake; the supply bench takes the logic's vccd current from its kit-cell netlist on
+transistors, clocked by the core's settled clock. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C, res and cap low).
 
 | row | limit | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
-| 1 supply drift, 1.7 and 1.9 V against 1.8 V, code 32 | within 1% | -0.235% | ff_hot | extracted | core_supply |
+| 1 supply drift, 1.7 and 1.9 V against 1.8 V, code 32 | within 1% | -0.236% | ff_hot | extracted | core_supply |
 | 1 the same, 8 fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted | core_supply |
 | 2 temperature drift, -40 and 100 C against 27 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% | ff_hot | extracted | core_temp |
-| 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.275% | tt, sample 4 | extracted | core_temp |
-| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.257 Hz (8.257 to 8.671; margins +3.22%, +3.65%) | ff_hot, film 1.2, MIM nom, 1.9 V, 100 C | model | trim_model |
-| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.359% (-0.359 to +0.209%) | ff_hot, code 32 | model against extracted | trim_model |
-| 4 enabled current, both supplies and ibias | at most 25 uA (tt) | 11.08 uA | tt | extracted core, kit-cell logic | supply |
-| 5 disabled analog current (reset, and off from running by en, pd, por_n) | at most 300 nA | 8.64 nA | ff_hot | extracted | standby |
-| 6 wake-up, en to every period within 1% | at most 500 us | 62.8 us | ff_hot | extracted | wakeup |
-| 7 vdda current excursion, 10 Ohm feed | at most 100 uA | 67.0 uA (40.4 on the schematic core) | tt | extracted core, RTL logic | supply |
+| 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.274% | tt, sample 4 | extracted | core_temp |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.258 Hz (8.258 to 8.672; margins +3.22%, +3.65%) | ff_hot, film 1.2, MIM nom, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.349% (-0.349 to +0.212%) | ff_hot, code 32 | model against extracted | trim_model |
+| 4 enabled current, both supplies and ibias, with the sense cells | at most 25 uA (tt) | 11.09 uA | tt | extracted core, kit-cell logic, sense cells | supply |
+| 5 disabled current: vdda, ibias and the seven sense cells (reset, and off from running by en, pd, por_n) | at most 300 nA | 9.75 nA | ff_hot | extracted core, sense cells | standby |
+| 6 wake-up, en to every period within 1%, the read at wake included | at most 500 us | 89.4 us | ff_hot | extracted core, RTL logic, sense cells | wakeup |
+| 7 vdda current excursion, 10 Ohm feed | at most 100 uA | 66.7 uA | tt | extracted core, RTL logic, sense cells | supply |
 | amplifier input noise at 100 Hz (stretch) | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
-| wrong Vsync decisions, wake-up and three frames | 0 | 0 at every corner | | extracted | frame |
+| wrong Vsync decisions, wake-up and three frames, unburnt part with test_short high | 0 | 0 at every corner | | extracted core, RTL logic, sense cells | frame |
 | averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
-| logic bench failures (reset, power-up from random states, tick spacing, widths, decision edge, off toggles) | 0 | 0, on the RTL and the Yosys netlist | | model with the logic | logic |
-| flow slack, setup, hold, recovery and removal, 5% derate | at least 0 ns | 0.229 ns (hold); pass recovery (R3) 1.841 ns | fast Liberty corner | routed netlist | flow |
+| logic bench failures (reset, power-up from random states, tick spacing, widths, decision edge, off toggles, fuse patterns, test_short toggles, off during a read) | 0 | 0, on the RTL and the Yosys netlist | | model with the logic | logic |
+| flow slack, setup, hold, recovery and removal, 5% derate | at least 0 ns | 0.239 ns (hold) | fast Liberty corner | routed netlist | flow |
 | flow violations (routing, antenna, unrouted, placement) | 0 | 0 | | routed layout | flow |
+| own: fuse read errors (six cases: locked part with pins and test_short, open links, unlocked part with pins and with test_short, off during a read) | 0 | 0 at every corner | | sense cells, RTL logic | fuse_read |
+| own: sense trip resistance | 2 to 5 kOhm | 2.86 to 3.50 kOhm | ff_hot, ss_cold | schematic | fuse_read |
+| own: the same, 8 fixed-seed mismatch samples | 2 to 5 kOhm | 2.75 to 3.50 kOhm | tt, samples 1 and 6 | schematic | fuse_read |
+| own: sense read current, one cell | at most 20 uA | 13.2 uA | ff_hot | schematic | fuse_read |
+| own: sense current outside a read, one cell | at most 1 nA | 0.164 nA | ff_hot | schematic | fuse_read |
+| own: a blown link's pin during the read | at most 300 mV | 71.5 mV | ff_hot | schematic | fuse_read |
+| own: smallest period step for one added trim bit, all 64 codes | at least 0.01% | +0.909% | ff_hot | model | trim_model |
 | own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
-| own: drop across the vosc mux over each ramp | at most 1 mV | 0.171 mV | ff_hot | extracted (both configurations) | mux_drop |
-| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted | wakeup |
-| own: overshoot after release, of the step | at most 20% | 9.9% | tt | extracted | wakeup |
-| own: error decay per clk cycle after release | at most 0.9 | 0.775 | ss_cold | extracted | wakeup |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.168 mV | ff_hot | extracted (both configurations) | mux_drop |
+| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted core | wakeup |
+| own: overshoot after release, of the step | at most 20% | 9.8% | tt | extracted core | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.783 | ss_cold | extracted core | wakeup |
 | own: logic bench on the flow's routed netlist | 0 | 0 | | routed netlist | flow |
-| own: model against the drawn core at tt alone (the divider fault's row) | within 1% | +0.209% | tt | model against extracted | trim_model |
+| own: model against the drawn core at tt alone (the divider fault's row) | within 1% | +0.212% | tt | model against extracted | trim_model |
 | drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
 
 Other figures, at tt on the extracted core unless named: period 4.217 us at code 0, 8.050 us at
-code 32 and 11.712 us at code 63; the production trim search on the model picks code 24 for the
-nominal part at tt (8.571 Hz read on tick_out), and codes 7 to 59 over row 3's grid and the three
-corners (doc/datasheet.md); the trim range covers row 3's grid
-with +22.9% margin at its slow end and +9.2% at its fast end after drift and a trim step (+20.9%
-and +6.0% with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit
-76f224b). At the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e)
-every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six of the
-eight crossings (open in signoff/pending after three recorded attempts). CI took 1302 s of wall
-time on 8 cores and 135.9 ngspice CPU-minutes (trim_model 24.9 of them, with its planted fault at
-tt), as .ci/run printed on the clean clone of commit 8976590 with an empty HOME. Every planted fault
-was caught in that run: integrator_polarity and logic_open_not_cleared by function_tt,
-logic_open_not_cleared_bench by logic_bench (513 failures), divider_top_short by
-model_agreement_tt (+3.12%), and the layout fault amp_pair_half_miswired by LVS.
+code 32 and 11.712 us at code 63; the production trim search on the model, on the pins of an
+unburnt part, picks code 24 for the nominal part at tt (8.5715 Hz read on tick_out), and codes 7
+to 59 over row 3's grid and the three corners (doc/datasheet.md). A trim pin held high draws
+0.92 to 0.99 uA through its pull-down, and the seven sense cells draw 0.25 to 1.1 nA together
+while the macro runs (supply, its core deck). The trim range covers row 3's grid with +22.9%
+margin at its slow end and +9.2% at its fast end after drift and a trim step (+20.9% and +6.0%
+with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit 76f224b). At
+the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e, before the read
+path) every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six
+of the eight crossings (open in signoff/pending after three recorded attempts); the wakeup bench
+alone was run again at the four supply splits with the read path (doc/datasheet.md, "Limits of
+this sign-off"). CI took 1838 s of wall time on 8 cores, 38 s over its 30-minute budget, and
+172.5 ngspice CPU-minutes against an aim of 150 (supply 36.0, frame 34.6 with the demo's run,
+core_temp 26.1, core_supply 23.1, trim_model 18.3, wakeup 17.5), as .ci/run printed on the clean
+clone of commit 391d042 with an empty HOME. Every planted fault was caught in that run:
+integrator_polarity by function_tt (10 wrong decisions), logic_open_not_cleared_bench by
+logic_bench (1474 failures), divider_top_short by model_agreement_tt (+3.12%),
+fuse_ref_link_swapped by fuse_read_errors (12 at every corner), and the layout fault
+amp_pair_half_miswired by LVS.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.
@@ -106,17 +130,33 @@ which `make check` prints.
 | en | input | vccd | functional enable; 0: off |
 | pd | input | vccd | power-down; 1: off |
 | por_n | input | vccd | chip power-on reset, active low; 0: off |
-| t0 to t5 | input | vdda level | trim code, one for both half-cells; each 1 adds capacitance, so it can only lower the limit |
-| test_short | input | vccd | 1: divider of 2^4 cycles instead of 2^14 (production test only; tie low) |
+| t0 to t5 | input, pull-down | vccd | trim pins, ORed into the fuse code: each 1 adds capacitance, so they can only lower the limit; open reads 0 |
+| test_short | input, pull-down | vccd | 1: divider of 2^4 cycles instead of 2^14, honoured only while the lock link is intact and taken as a read ends (production test only); open reads 0 |
+| fuse_t0 to fuse_t5 | analog | vccd | one terminal of a code fuse link whose other terminal is vssd: intact (at most 1 kOhm) reads 0, blown (at least 10 kOhm) or open reads 1 |
+| fuse_lock | analog | vccd | the lock fuse link, as fuse_t0 |
 | vsync_in | input | vccd | frame sync from the imager, active high, 1 us wide or more |
 | vsync_out | output | vccd | vsync_in delayed by about 10 ns, only for allowed pulses, whole |
 | tick_out | output | vccd | divider MSB: a square wave of 2^14 (2^4) cycles while vsync_in is low |
+| locked | output | vccd | 1 once a read found the lock link blown, and from wake until the first read ends |
 
 The macro runs only with en = 1, pd = 0 and por_n = 1. Off, it blocks: `vsync_out` is held low,
-the analog blocks draw no current and the logic is held in reset. There is no pass-through, so
-switching the macro off can never raise the frame rate. After wake-up the first Vsync passes
-only a full interval later. For production trim, `vsync_in` is held low, so that `tick_out`
-repeats every 2^N cycles undisturbed by passing Vsyncs.
+the analog blocks and the sense cells draw no current and the logic is held in reset. There is
+no pass-through, so switching the macro off can never raise the frame rate. After wake-up the
+first Vsync passes only a full interval later.
+
+From wake the applied code is 63 (the lowest limit) and `locked` is 1 until the first read of
+the links ends, three clk periods later; the preset then runs eight more periods on the final
+code. The links are read again at every terminal count and on the restart after every pass, so
+a part started without a reset, or upset, runs its fuse code from its second interval on. The
+applied code is the fuse code OR the pins at all times: a host that drives a pin high lowers the
+limit (a mode for slower video), and a pin left open reads 0.
+
+Production trim runs on an unburnt part (every link intact, so the fuse code is 000000 and the
+part unlocked): `vsync_in` held low, the code searched on t0 to t5 while `tick_out` is timed (it
+repeats every 2^14 cycles, or 2^4 with test_short = 1), then the chosen code is burnt into the
+code links, then the lock link. A read-back shows `locked` = 1 and `tick_out` at the burnt code
+with the pins low; from then on test_short does nothing and no pin pattern can shorten an
+interval.
 
 ## Using it
 
@@ -145,7 +185,9 @@ signoff/frame_timer.toml that holds the core simulates that extracted netlist. `
 synthesises the frame logic with Yosys onto sky130_fd_sc_hd cells and writes it as a SPICE
 netlist of kit cells, which the supply bench simulates on transistors. It also builds the RTL,
 with the frame bench's Vsync source and checker, into d_cosim libraries with Verilator, which the
-frame, wakeup, standby and supply benches co-simulate with the transistor-level core.
+frame, wakeup, standby and supply benches co-simulate with the transistor-level core, and the
+fuse_read bench with the seven sense cells. `make demo` builds what it reads (the leaf netlists,
+the logic and the drawn core) before it runs.
 
 model/ft_osc_model.sv is the oscillator's timed real-number model. The trim_model bench fits its
 parameters at each corner from block runs (the divider and the timing chain at DC, the drawn core's
@@ -161,14 +203,14 @@ the datasheet's curves from a sign-off run's folder (needs matplotlib).
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: ft_halfcell, ft_comparator, ft_vaf_amp, ft_vref_div, ft_bias, ft_osc_switch |
-| spice/ | hand-written levels above them: ft_osc_core, frame_timer |
+| xschem/ | leaf cells: ft_halfcell, ft_comparator, ft_vaf_amp, ft_vref_div, ft_bias, ft_osc_switch, ft_fuse_sense (generated by scripts/fuse_sense_schematic.py) |
+| spice/ | hand-written levels above them: ft_osc_core, ft_fuse_bank (seven sense cells and the pin pull-downs), frame_timer |
 | layout/ | the oscillator core's layout script (Magic, kit generators and straight wires) |
 | crossings/ | the corners of the crossings run (make crossings) |
 | rtl/ | frame_logic.sv |
 | model/ | the oscillator's real-number model and its generated tt parameters |
-| scripts/ | logic synthesis and its SPICE writer, the OpenROAD flow, the trim-extremes and crossings records, the layout and datasheet plots |
+| scripts/ | the sense cell's schematic writer, logic synthesis and its SPICE writer, the OpenROAD flow, the trim-extremes and crossings records, the layout and datasheet plots |
 | benches/ | ngspice decks, one for each row, the frame bench's Vsync source and checker, the trim_model bench and the logic bench |
 | signoff/ | the two configurations (the macro, and the drawn core), the locked limits and the list of open items |
 | tests/ | tests of the project's own scripts and logic, and the planted faults |
-| doc/ | datasheet and its plots (doc/plots/), design review, design failures, the sign-off tables, the trim-extremes and crossings records, the drawn core's plot |
+| doc/ | datasheet and its plots (doc/plots/), design review (findings in design_review.rst, departures from the plan in design_review.md), design failures, the sign-off tables, the trim-extremes and crossings records, the drawn core's plot |

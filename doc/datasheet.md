@@ -4,10 +4,11 @@ terminal-frame-timer is a SKY130 (sky130A) hard macro that caps a network camera
 trimmed frame limit of 8.0 to 9.0 frames per second over 1.7 to 1.9 V and -40 to 100 C. It passes
 at most one Vsync pulse per interval, whole, and blocks the rest; the interval is 2^14 cycles of an
 on-chip RC relaxation oscillator with voltage averaging feedback, which the host cannot reprogram.
-Switching the macro off blocks every Vsync, so no input can raise the frame rate.
+Switching the macro off blocks every Vsync, and the trim code comes from chip fuse links that a
+pin can only add to, so no input can raise the frame rate.
 
-Every figure on this page comes from the CI run of commit 8976590 (`.ci/run` on a clean clone with an
-empty HOME, on 2026-12-25), unless another run is named. Each row says whether its figure comes from
+Every figure on this page comes from the CI run of commit 391d042 (`.ci/run` on a clean clone with an
+empty HOME, on 2026-12-26), unless another run is named. Each row says whether its figure comes from
 the model (model/ft_osc_model.sv with the parameters that the trim_model bench fits at the corner),
 from schematics, or from the drawn oscillator core as extracted by Magic (capacitance only).
 The sign-off tables of that run are in doc/signoff_results.md.
@@ -20,8 +21,10 @@ The sign-off tables of that run are in doc/signoff_results.md.
  half-cell A (R, C, trim) --ra--> comparator A --+
  half-cell B (R, C, trim) --rb--> comparator B --+--> ft_osc_switch (latch, mux, drivers) --> clk
  vosc (ra or rb) --R1--> ft_vaf_amp integrator (C1) --> vc: the comparators' threshold
- clk --> frame_logic: 2^14 (2^4) divider, Vsync blocking latch, off and preset sequence
- en, pd, por_n, test_short, vsync_in --> frame_logic --> vsync_out, tick_out, en_a, preset
+ clk --> frame_logic: 2^14 (2^4) divider, Vsync blocking latch, off, read and preset sequence
+ en, pd, por_n, test_short, vsync_in, t0..t5 --> frame_logic --> vsync_out, tick_out, locked
+ fuse links --> ft_fuse_sense x7 (vccd) <-- fuse_rd; fuse_q, lock_q --> frame_logic
+ frame_logic --> en_a, preset, code = fuse code | pins --> both half-cells' trim switches
 ```
 
 Each half-cell charges from 0 V through its timing resistor R (res_high_po) while the other is
@@ -38,30 +41,43 @@ if a Vsync had just passed, so the first Vsync passes one full interval after en
 is therefore 1 / ((2^14 + 3) x period): the three extra cycles are the crossing of the pass back
 into the clk domain (the logic bench measures 2^N + 3 edges between passes).
 
+The trim code is read from seven chip fuse links, six code bits and a lock bit, each a resistor
+from a macro pin to vssd. Each sense cell drives four matched current units into its link and
+one into a 12.5 kOhm res_generic_po reference, so its trip is a quarter of the reference, about
+3 kOhm: an intact link (at most 1 kOhm) reads 0, a blown one (at least 10 kOhm) or an open one
+reads 1. The logic reads the links for three clk periods at wake, at every terminal count and on
+the restart after each pass, and loads the code, the lock and the test-mode flag as a read ends.
+The applied code is the fuse code OR the trim pins, so a pin can only add capacitance.
+
 ## Pins
 
 | pin | direction | domain | function |
 |---|---|---|---|
 | vdda, vssa | supply | 1.7 to 1.9 V | oscillator core |
-| vccd, vssd | supply | 1.7 to 1.9 V | frame logic (sky130_fd_sc_hd cells) |
+| vccd, vssd | supply | 1.7 to 1.9 V | frame logic (sky130_fd_sc_hd cells) and the fuse sense cells |
 | ibias | input, current sink | vdda | 1 uA reference current into the macro; cut off while off |
 | en | input | vccd | enable; 0 turns the macro off |
 | pd | input | vccd | power-down; 1 turns the macro off |
 | por_n | input | vccd | chip power-on reset, active low; 0 turns the macro off |
-| t0 to t5 | input | vdda level | trim code, both half-cells; each 1 adds capacitance, so raising the code only lowers the limit |
-| test_short | input | vccd | 1: interval of 2^4 cycles (production test only); tie low in use |
+| t0 to t5 | input, pull-down | vccd | trim pins, ORed into the fuse code: each 1 adds capacitance, so a pin can only lower the limit; an open pin reads 0. A pin held high draws 0.92 to 0.99 uA from its driver (supply bench, three corners) |
+| test_short | input, pull-down | vccd | 1: interval of 2^4 cycles, honoured only while the lock link reads intact and taken as a read ends (production test only); an open pin reads 0 |
+| fuse_t0 to fuse_t5 | analog | vccd | one terminal of a code fuse link whose other terminal is vssd; intact (at most 1 kOhm) reads 0, blown (at least 10 kOhm) or open reads 1. Read with 9.0 to 13.2 uA a cell for three clk periods (fuse_read, three corners); the pin stays under 0.3 V for links up to 10 kOhm |
+| fuse_lock | analog | vccd | the lock fuse link, as fuse_t0 |
 | vsync_in | input | vccd | frame sync from the imager, active high, 1 us wide or more, may stay high for several intervals |
 | vsync_out | output | vccd | vsync_in delayed about 10 ns, for allowed pulses only, whole; low while off |
 | tick_out | output | vccd | divider MSB: with vsync_in low, a square wave of 2^14 (2^4) clk cycles; for trim |
+| locked | output | vccd | 1 once a read found the lock link blown, and from wake until the first read ends |
 
-The macro has no analog output pin: clk, en_a and preset are internal nets between the core and the
-logic.
+The macro has no analog output pin: clk, en_a, preset, fuse_rd, the sense outputs and the applied
+code are internal nets between the core, the sense cells and the logic. The fuse links are the
+chip's (the kit has no fuse device); the benches write them as 1 kOhm (intact), 10 kOhm (blown)
+and open.
 
 ## Operating conditions
 
 | quantity | range | note |
 |---|---|---|
-| vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (doc/crossings.md) |
+| vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (doc/crossings.md, before the read path; the wakeup bench again with it, see the limits of this sign-off) |
 | junction temperature | -40 to 100 C | |
 | ibias | 1 uA into the pin | the benches feed it from a pfet mirror off vdda (benches/bias_source.inc), so the pin never rises above the supply |
 | Vsync width | at least 1 us | longer pulses, up to several intervals, pass or are blocked whole |
@@ -71,14 +87,20 @@ logic.
 
 | mode | entered by | state |
 |---|---|---|
-| off | en = 0, pd = 1 or por_n = 0, at any time | analog blocks unbiased, divider tap at vssa, logic held in reset, vsync_out low, tick_out low |
-| preset | wake-up (off released) | the core runs with vc held at vpre and the integrator's input at vref; 8 clk edges |
-| running | the eighth clk edge after wake | averaging loop closed; the window opens once per interval |
-| test | test_short = 1 | interval of 2^4 cycles; otherwise as running |
+| off | en = 0, pd = 1 or por_n = 0, at any time | analog blocks unbiased, divider tap at vssa, sense cells off, logic held in reset (code 63, locked), vsync_out low, tick_out low |
+| read | wake-up, every terminal count and the restart after every pass | fuse_rd high for three clk periods; the code, the lock and the test-mode flag load as it ends. From wake until the first read ends the code is 63 and locked is 1 |
+| preset | wake-up (off released) | the core runs with vc held at vpre and the integrator's input at vref; 11 clk edges, the read's three and eight on the final code |
+| running | the 11th clk edge after wake | averaging loop closed; the window opens once per interval |
+| lower limit | a trim pin driven high | the applied code is the fuse code OR the pins, so the interval is longer; the host can select a slower rate, never a faster one |
+| test | test_short = 1 on an unlocked part | interval of 2^4 cycles from the end of the next read; otherwise as running. Ignored once the lock link is blown |
 
-Production trim: hold vsync_in low, set a code, read the period of tick_out (2^14 clk periods), and
-choose the highest frame limit not above 8.6 Hz. On the model this search over row 3's grid gives
-the codes and limits in the trim table below.
+Production trim runs on an unburnt part, whose links are all intact (fuse code 000000, unlocked),
+on the pins: hold vsync_in low, set a code on t0 to t5, read the period of tick_out (2^14 clk
+periods), and choose the highest frame limit not above 8.6 Hz. On the model this search over row
+3's grid gives the codes and limits in the trim table below. The chosen code is then burnt into
+fuse_t0 to fuse_t5, and last the lock link. A read-back with the pins low shows locked = 1 and
+tick_out at the burnt code's period; from then on test_short does nothing, and a pin driven high
+can only lengthen the interval.
 
 ## Electrical characteristics
 
@@ -87,37 +109,44 @@ res and cap low). "Worst" is the figure nearest its limit over the corners (and 
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
-| 1 period change over 1.7 to 1.9 V against 1.8 V, code 32 | within 1% | -0.235% (range -0.235 to +0.159%) | ff_hot, 1.7 V | extracted core | core_supply |
+| 1 period change over 1.7 to 1.9 V against 1.8 V, code 32 | within 1% | -0.236% (range -0.236 to +0.161%) | ff_hot, 1.7 V | extracted core | core_supply |
 | 1 the same, eight fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted core | core_supply |
-| 2 period change from 27 C to -40 C and to 100 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% (range -0.322 to +1.279%) | ff_hot, 100 C | extracted core | core_temp |
-| 2 the same, eight fixed-seed mismatch samples | within 2.5% | +1.275% | tt, sample 4 | extracted core | core_temp |
-| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.257 Hz (range 8.257 to 8.671 Hz; margins +3.22% and +3.65%) | ff_hot, film 1.2, MIM nominal, 1.9 V, 100 C | model | trim_model |
-| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.359% (range -0.359 to +0.209%) | ff_hot, code 32 | model against extracted core | trim_model |
-| 4 enabled current, vdda and vccd together, with ibias | at most 25 uA (tt) | 11.08 uA | tt | extracted core, kit-cell logic on transistors | supply |
-| 5 disabled analog current (reset; off from running by en, pd and por_n) | at most 300 nA | 8.64 nA | ff_hot | extracted core | standby |
-| 6 wake-up: en to every period within 1% of settled | at most 500 us | 62.8 us | ff_hot | extracted core with the logic's RTL | wakeup |
-| 7 vdda current excursion from its average, 10 Ohm feed, settled cycles | at most 100 uA | 67.0 uA | tt | extracted core, logic's RTL | supply |
+| 2 period change from 27 C to -40 C and to 100 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% (range -0.320 to +1.279%) | ff_hot, 100 C | extracted core | core_temp |
+| 2 the same, eight fixed-seed mismatch samples | within 2.5% | +1.274% | tt, sample 4 | extracted core | core_temp |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.258 Hz (range 8.258 to 8.672 Hz; margins +3.22% and +3.65%) | ff_hot, film 1.2, MIM nominal, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.349% (range -0.349 to +0.212%) | ff_hot, code 32 | model against extracted core | trim_model |
+| 4 enabled current, vdda and vccd together, with ibias and the sense cells | at most 25 uA (tt) | 11.09 uA | tt | extracted core, kit-cell logic on transistors, sense cells | supply |
+| 5 disabled current: vdda, ibias and the seven sense cells (reset; off from running by en, pd and por_n) | at most 300 nA | 9.75 nA | ff_hot | extracted core, sense cells | standby |
+| 6 wake-up: en to every period within 1% of settled, the read at wake included | at most 500 us | 89.4 us | ff_hot | extracted core with the logic's RTL and the sense cells | wakeup |
+| 7 vdda current excursion from its average, 10 Ohm feed, settled cycles | at most 100 uA | 66.7 uA | tt | extracted core, logic's RTL, sense cells | supply |
 | stretch: amplifier input noise at 100 Hz, .noise | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
-| wrong Vsync decisions, wake-up and three frames, whole macro (function_tt, function) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core with the logic's RTL | frame |
+| wrong Vsync decisions, wake-up and three frames, whole macro, unburnt part with test_short high (function_tt, function) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core with the logic's RTL and the sense cells | frame |
 | averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
-| logic bench failures, RTL and Yosys netlist (logic_bench) | 0 | 0 of 300,228 checks (RTL) and of 300,306 (Yosys netlist) | | model with the logic | logic |
-| flow: worst setup, hold, recovery and removal slack, 5% derate (flow_slack) | at least 0 ns | 0.229 ns (hold) | fast Liberty corner | routed netlist | flow |
+| logic bench failures, RTL and Yosys netlist (logic_bench) | 0 | 0 of 1,934,610 checks (RTL) and of 1,957,066 (Yosys netlist) | | model with the logic | logic |
+| flow: worst setup, hold, recovery and removal slack, 5% derate (flow_slack) | at least 0 ns | 0.239 ns (hold) | fast Liberty corner | routed netlist | flow |
 | flow: routing, antenna, unrouted and placement violations (flow_violations) | 0 | 0 | | routed layout | flow |
+| own: fuse read errors, six cases (fuse_read_errors) | 0 | 0 at tt, ss_cold and ff_hot | | sense cells with the logic's RTL | fuse_read |
+| own: sense trip resistance (fuse_trip) | 2 to 5 kOhm | 2.86 kOhm (range 2.86 to 3.50) | ff_hot | schematic | fuse_read |
+| own: the same, eight fixed-seed mismatch samples (fuse_trip_mismatch) | 2 to 5 kOhm | 2.75 kOhm (range 2.75 to 3.50) | tt, sample 1 | schematic | fuse_read |
+| own: read current of one sense cell (fuse_read_current) | at most 20 uA | 13.2 uA | ff_hot | schematic | fuse_read |
+| own: current of one sense cell outside a read (fuse_off_current) | at most 1 nA | 0.164 nA | ff_hot | schematic | fuse_read |
+| own: a blown link's pin during the read (fuse_pin_voltage) | at most 300 mV | 71.5 mV | ff_hot | schematic | fuse_read |
+| own: smallest period step for one added trim bit, all 64 codes (trim_bit_step) | at least 0.01% | +0.909% | ff_hot, code 62 with bit 0 | model | trim_model |
 | own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
-| own: drop across the vosc mux over each ramp | at most 1 mV | 0.171 mV | ff_hot | extracted core | mux_drop |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.168 mV | ff_hot | extracted core | mux_drop |
 | own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted core | wakeup |
-| own: overshoot after release, of the step | at most 20% | 9.9% | tt | extracted core | wakeup |
-| own: error decay per clk cycle after release | at most 0.9 | 0.775 | ss_cold | extracted core | wakeup |
-| own: logic bench on the routed netlist (flow_netlist_logic) | 0 | 0 of 300,283 checks | | routed netlist with the model | flow |
-| own: model against the drawn core at tt alone (model_agreement_tt) | within 1% | +0.209% | tt | model against extracted core | trim_model |
+| own: overshoot after release, of the step | at most 20% | 9.8% | tt | extracted core | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.783 | ss_cold | extracted core | wakeup |
+| own: logic bench on the routed netlist (flow_netlist_logic) | 0 | 0 | | routed netlist with the model | flow |
+| own: model against the drawn core at tt alone (model_agreement_tt) | within 1% | +0.212% | tt | model against extracted core | trim_model |
 | drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
 
 signoff marks the trim_model rows "met on the schematic", since that bench also simulates the
 divider, the timing chain and the bias from their schematics at DC (the model's alpha, R and R1);
-its ramps and its agreement runs are the drawn core's extracted netlist. It marks the supply
-bench's rows the same way; that bench's netlist begins with the extracted core.
-The recovery margin of the pass flop (review R3) is 1.841 ns at the fast corner and 5.097 ns at the
-slow corner (flow bench).
+its ramps and its agreement runs are the drawn core's extracted netlist. It marks the rows of the
+frame, wakeup, standby and supply benches the same way, because they hold the fuse sense cells
+from their schematic; the core in them is the extracted one. The recovery margin of the pass
+flop (review R3) is 1.853 ns at the fast corner and 5.130 ns at the slow corner (flow bench).
 
 ## Trim over row 3's grid
 
@@ -125,26 +154,27 @@ Each grid point (the res_high_po body sheet of R, R1 and the divider together at
 the kit's nominal; MIM low, nominal and high; heads, res_generic_po and transistors at the corner's
 values) is trimmed on the model at 27 C and 1.8 V by the production search, and its frame limit is
 then read at the chosen code over 1.7, 1.8 and 1.9 V and -40, -5, 27, 63 and 100 C, as one over the
-time between two passes of a Vsync stream. Run: CI run of commit 8976590, trim_model bench.
+time between two passes of a Vsync stream, on the pins of an unburnt part. Run: CI run of commit
+391d042, trim_model bench.
 
 | film | MIM | tt: code, tick_out reading, limit (Hz) | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 0.8 | low | 52, 8.491, 8.399 to 8.516 | 59, 8.541, 8.474 to 8.558 | 46, 8.561, 8.442 to 8.601 |
+| 0.8 | low | 52, 8.490, 8.398 to 8.516 | 59, 8.541, 8.474 to 8.558 | 46, 8.561, 8.442 to 8.601 |
 | 0.8 | nom | 40, 8.575, 8.483 to 8.601 | 46, 8.598, 8.532 to 8.615 | 36, 8.507, 8.389 to 8.546 |
-| 0.8 | high | 31, 8.561, 8.470 to 8.587 | 37, 8.499, 8.434 to 8.516 | 27, 8.571, 8.453 to 8.610 |
-| 1.0 | low | 33, 8.549, 8.429 to 8.592 | 38, 8.598, 8.504 to 8.624 | 29, 8.486, 8.342 to 8.549 |
-| 1.0 | nom | 24, 8.571, 8.452 to 8.614 | 29, 8.525, 8.432 to 8.552 | 21, 8.518, 8.373 to 8.580 |
-| 1.0 | high | 18, 8.484, 8.367 to 8.527 | 22, 8.470, 8.378 to 8.496 | 15, 8.523, 8.379 to 8.585 |
-| 1.2 | low | 21, 8.477, 8.338 to 8.539 | 25, 8.520, 8.405 to 8.558 | 17, 8.589, 8.423 to 8.671 |
-| 1.2 | nom | 14, 8.573, 8.434 to 8.635 | 18, 8.487, 8.374 to 8.525 | 12, 8.420, 8.257 to 8.501 |
-| 1.2 | high | 9, 8.549, 8.409 to 8.610 | 12, 8.542, 8.428 to 8.580 | 7, 8.490, 8.326 to 8.571 |
+| 0.8 | high | 31, 8.562, 8.471 to 8.588 | 37, 8.498, 8.433 to 8.515 | 27, 8.572, 8.454 to 8.611 |
+| 1.0 | low | 33, 8.549, 8.430 to 8.592 | 38, 8.597, 8.504 to 8.624 | 29, 8.486, 8.342 to 8.549 |
+| 1.0 | nom | 24, 8.572, 8.453 to 8.614 | 29, 8.525, 8.432 to 8.552 | 21, 8.518, 8.374 to 8.581 |
+| 1.0 | high | 18, 8.485, 8.367 to 8.527 | 22, 8.470, 8.378 to 8.496 | 15, 8.524, 8.380 to 8.587 |
+| 1.2 | low | 21, 8.478, 8.338 to 8.539 | 25, 8.519, 8.405 to 8.558 | 17, 8.589, 8.423 to 8.671 |
+| 1.2 | nom | 14, 8.573, 8.433 to 8.635 | 18, 8.488, 8.374 to 8.526 | 12, 8.421, 8.258 to 8.501 |
+| 1.2 | high | 9, 8.550, 8.411 to 8.611 | 12, 8.541, 8.428 to 8.579 | 7, 8.491, 8.328 to 8.572 |
 
 The limit at each point is lowest at 1.9 V and 100 C. Over the whole grid and the three corners it runs
-from 8.257 to 8.671 Hz, margins +3.22% and +3.65% against row 3's 8.0 and 9.0 Hz.
+from 8.258 to 8.672 Hz, margins +3.22% and +3.65% against row 3's 8.0 and 9.0 Hz.
 
 ## Main curves
 
-Drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run of commit 8976590;
+Drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run of commit 391d042;
 each plot names that run.
 
 ![period against trim code](plots/period_code.png)
@@ -159,8 +189,9 @@ with the limits of rows 1 and 2.
 
 ![wake-up](plots/wakeup.png)
 
-Each clk period after en against the settled period at each corner, extracted core with the logic,
-with the 1% band of row 6.
+Each clk period after en against the settled period at each corner, extracted core with the logic
+and the sense cells, with the 1% band of row 6. The first three periods run at code 63 (about 45%
+long) while the fuse links are read; the code of the pins (32) applies from the fourth.
 
 ![frame limit over the grid](plots/frame_limit.png)
 
@@ -205,11 +236,29 @@ settling after the preset release, noise and mismatch.
 
 ## Limits of this sign-off
 
-- Open (signoff/pending): vc's step at preset release, met at tt, ss_cold and ff_hot (-7.9 mV worst), misses its own 10 mV limit at six of the eight crossings of the ranges (-17.5 and +13.4 mV, doc/crossings.md, commit 5af9d8e) after three recorded attempts (doc/failures.md). Row 6, whose settling includes that step, is met at every crossing (91.7 us at worst, against 500 us) and at the corners (62.8 us at worst).
+- Open (signoff/pending): vc's step at preset release, met at tt, ss_cold and ff_hot (-7.9 mV worst), misses its own 10 mV limit at six of the eight crossings of the ranges (-17.5 and +13.4 mV, doc/crossings.md, commit 5af9d8e) after three recorded attempts (doc/failures.md). Row 6, whose settling includes that step, is met at every crossing of that record (91.7 us at worst, against 500 us) and at the corners with the read path (89.4 us at worst).
 - The frame and wakeup benches co-simulate the RTL of frame_logic with the core on transistors;
   the synthesised and the routed kit-cell netlists run the logic bench's cases in Icarus, and the
   supply bench simulates the synthesised netlist on transistors on the core's settled clock.
 - Row 3 is the model's, as the specification asks; the model agrees with the drawn core within
-  -0.359 to +0.209% at codes 0, 32 and 63 at each corner, and the trim range at the grid's two extremes was also run
+  -0.349 to +0.212% at codes 0, 32 and 63 at each corner, and the trim range at the grid's two extremes was also run
   on the drawn core itself (`make trim-extremes`, doc/trim_extremes.md, commit 76f224b).
-- Mismatch is simulated for rows 1 and 2 only (eight fixed-seed samples at tt).
+- Mismatch is simulated for rows 1 and 2 and for the sense cell's trip (eight fixed-seed samples
+  at tt each).
+- The fuse sense cells and the pin pull-downs are simulated from their schematic and are not
+  drawn, so signoff marks every row whose bench holds them "on the schematic", although the
+  oscillator core in those benches is the drawn core as extracted.
+- The fuse links are the chip's, and the kit has no fuse model: the benches write them as
+  resistors at the bounds (1 kOhm intact, 10 kOhm blown) and as open.
+- The sense cell's read current is largest at ff, -40 C and 1.9 V, a crossing that the three
+  corners do not run: 18.3 uA there in a block deck of the cell, against 20 uA.
+- The crossings record (doc/crossings.md) predates the read path. Since then only the wakeup
+  bench was run at the four supply splits (vdda 1.9 V with vccd 1.7 V and the reverse, at ss and
+  -40 C and at ff and 100 C; signoff sim crossings/crossings.toml wakeup, commit 233080c's
+  circuit). The code crosses from vccd to the half-cells' switches whole: with vccd moved to 1.9 V
+  at ss_cold and to 1.7 V at ff_hot, the settled period at code 32 equals that with both supplies
+  equal (9.689 and 6.460 us). Wake-up takes at most 131 us there, and vc's step at release misses
+  its 10 mV at two of the four splits (-17.5 and +11.7 mV), as listed in signoff/pending.
+- Review findings E1 (the divider's temperature cancellation under the kit's other head model),
+  E2 and F1 (a squared clock into the logic) and F4 (the whole macro drawn) are open
+  (doc/design_review.rst, signoff/pending).

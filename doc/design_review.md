@@ -75,3 +75,16 @@ and the run that showed it.
   asynchronous reset acts at time zero (doc/failures.md).
 - standby's disabled_current adds the seven sense cells' vccd current to the vdda and ibias
   current, so row 5 holds the read path too.
+- The supply bench reads the sense cells' vccd current and the pull-down current in its core
+  deck, where the read at wake runs with the logic's RTL, and adds the sense current to row 4; its
+  kit-cell deck ties the sense outputs low through 30 kOhm and averages eight running cycles. With
+  the sense cells in the kit-cell deck, whose settings resolve every clock edge, one corner took
+  about 11 minutes of CPU (clean-clone CI run of commit 1a79569).
+- The logic's planted fault (tests/faults/logic_open_not_cleared.patch) is judged on the logic
+  bench alone. The frame bench catches it too (function_tt, 2 wrong decisions in the CI run of
+  commit 1a79569), but that second whole frame run at tt cost CI about 6 minutes of wall time.
+- CI's budget: the clean-clone run of commit 391d042 took 1838 s of wall time on 8 cores, 38 s
+  over 30 minutes, and 172.5 ngspice CPU-minutes against an aim of 150. The core decks run 23%
+  cheaper than before (doc/failures.md); the read path added seven sense cells to the frame,
+  wakeup, standby and supply benches, whose CPU time rose by about half, and `make demo` now runs
+  one frame bench at tt before `make check`.
