@@ -372,3 +372,15 @@ of its decks; drifts in %, before -> after):
 Every settled period of the drawn core moved under 0.006%, vc under 0.03 mV, the model's
 periods under 0.009%, and the trim codes over the grid did not change. Over these runs the CPU
 time fell 23%, from 41.2 to 31.7 minutes.
+
+## CI: the fuse rows refused, and over its budget
+Cause: the clean-clone CI run of 1a79569 failed. signoff refused the five fuse_read rows because
+their deck never uses {vdd}, which the corners set, and so also could not judge the planted fault
+fuse_ref_link_swapped. The same run took 2167 s and 173.8 ngspice CPU-minutes: the supply bench's
+kit-cell deck, which resolves every clock edge, ran 620 to 710 s a corner with the seven sense
+cells in it, and the logic fault reran a whole frame bench at tt. A larger print step in the frame
+bench (200 ns, on a copy at tt) saved nothing (381 against 374 s) and moved its period by 0.14%.
+Fix: each fuse row says that the sense cells run on vccd alone; the supply bench takes the sense
+cells' current from its core deck and averages eight running cycles in the kit-cell deck; the
+logic fault is judged on the logic bench alone. The clean-clone run of 391d042 then passed in
+1838 s and 172.5 CPU-minutes, still 38 s over the 30-minute budget and over the aim of 150.
