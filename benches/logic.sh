@@ -86,7 +86,8 @@ compile() {
     local name=$1
     shift
     if ! iverilog -g2012 -o "$work/$name.vvp" -DLOGIC_TB_PARAMS="\"$params\"" "$@" \
-        "$root/model/ft_osc_model.sv" "$root/benches/logic_tb.sv" >"$work/$name.compile" 2>&1; then
+        "$root/model/ft_osc_model.sv" "$root/benches/frame_logic_bus.sv" "$root/benches/logic_tb.sv" \
+        >"$work/$name.compile" 2>&1; then
         echo "logic bench: ERROR: Icarus could not compile the bench on $name"
         grep -v -i warning "$work/$name.compile" | head -20 | quote
         return 1
@@ -154,7 +155,7 @@ netlist() {
         return 1
     fi
     awk '$1 ~ /^sky130_fd_sc_hd__df/ { name = $2; if (name ~ /^\\/) name = name " ";
-         printf "$deposit(dut.%s.buf_Q, rbits(1));\n", name }' "$file" >"$work/$name/logic_tb_flops.svh"
+         printf "$deposit(dut.core.%s.buf_Q, rbits(1));\n", name }' "$file" >"$work/$name/logic_tb_flops.svh"
     flops=$(grep -c . "$work/$name/logic_tb_flops.svh")
     # Yosys writes a bus as one port a bit (\trim[0] and so on), OpenROAD as a bus
     local split=

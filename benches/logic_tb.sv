@@ -81,43 +81,7 @@ module logic_tb;
         .clk(clk)
     );
 
-    // Yosys' netlist has its buses split into one port a bit
-`ifdef SPLIT_PORTS
-    frame_logic dut (
-        .clk(clk),
-        .en(en),
-        .pd(pd),
-        .por_n(por_n),
-        .test_short(test_short),
-        .vsync_in(vsync_in),
-        .\trim[0] (pins[0]),
-        .\trim[1] (pins[1]),
-        .\trim[2] (pins[2]),
-        .\trim[3] (pins[3]),
-        .\trim[4] (pins[4]),
-        .\trim[5] (pins[5]),
-        .\fuse_q[0] (fuse_q[0]),
-        .\fuse_q[1] (fuse_q[1]),
-        .\fuse_q[2] (fuse_q[2]),
-        .\fuse_q[3] (fuse_q[3]),
-        .\fuse_q[4] (fuse_q[4]),
-        .\fuse_q[5] (fuse_q[5]),
-        .lock_q(lock_q),
-        .vsync_out(vsync_out),
-        .tick_out(tick_out),
-        .en_a(en_a),
-        .preset(preset),
-        .fuse_rd(fuse_rd),
-        .\code[0] (code[0]),
-        .\code[1] (code[1]),
-        .\code[2] (code[2]),
-        .\code[3] (code[3]),
-        .\code[4] (code[4]),
-        .\code[5] (code[5]),
-        .locked(locked)
-    );
-`else
-    frame_logic dut (
+    frame_logic_bus dut (
         .clk(clk),
         .en(en),
         .pd(pd),
@@ -135,7 +99,6 @@ module logic_tb;
         .code(code),
         .locked(locked)
     );
-`endif
 
     // off as the specification defines it, from the bench's own inputs
     wire off = !en || pd || !por_n;
@@ -777,26 +740,26 @@ module logic_tb;
         `include "logic_tb_flops.svh"
         check(`NETLIST_FLOPS == RTL_FLOP_BITS, "the netlist holds as many flops as the RTL");
 `else
-        dut.cnt = rbits(14);
-        dut.open = rbits(1);
-        dut.p_s1 = rbits(1);
-        dut.p_s2 = rbits(1);
-        dut.pass = rbits(1);
-        dut.pass_r = rbits(1);
-        dut.passed = rbits(1);
-        dut.preset_count = rbits(4);
-        dut.reading = rbits(1);
-        dut.read_step = rbits(2);
-        dut.fuse_code = rbits(6);
-        dut.locked = rbits(1);
-        dut.short_mode = rbits(1);
-        check(^{dut.cnt, dut.open, dut.p_s1, dut.p_s2, dut.pass, dut.pass_r, dut.passed, dut.preset_count,
-                dut.reading, dut.read_step, dut.fuse_code, dut.locked, dut.short_mode} !== 1'bx &&
-              $bits({dut.cnt, dut.open, dut.p_s1, dut.p_s2, dut.pass, dut.pass_r, dut.passed, dut.preset_count,
-                     dut.reading, dut.read_step, dut.fuse_code, dut.locked, dut.short_mode}) == RTL_FLOP_BITS,
+        dut.core.cnt = rbits(14);
+        dut.core.open = rbits(1);
+        dut.core.p_s1 = rbits(1);
+        dut.core.p_s2 = rbits(1);
+        dut.core.pass = rbits(1);
+        dut.core.pass_r = rbits(1);
+        dut.core.passed = rbits(1);
+        dut.core.preset_count = rbits(4);
+        dut.core.reading = rbits(1);
+        dut.core.read_step = rbits(2);
+        dut.core.fuse_code = rbits(6);
+        dut.core.locked = rbits(1);
+        dut.core.short_mode = rbits(1);
+        check(^{dut.core.cnt, dut.core.open, dut.core.p_s1, dut.core.p_s2, dut.core.pass, dut.core.pass_r, dut.core.passed, dut.core.preset_count,
+                dut.core.reading, dut.core.read_step, dut.core.fuse_code, dut.core.locked, dut.core.short_mode} !== 1'bx &&
+              $bits({dut.core.cnt, dut.core.open, dut.core.p_s1, dut.core.p_s2, dut.core.pass, dut.core.pass_r, dut.core.passed, dut.core.preset_count,
+                     dut.core.reading, dut.core.read_step, dut.core.fuse_code, dut.core.locked, dut.core.short_mode}) == RTL_FLOP_BITS,
               "every flop of the RTL holds a random state");
         $display("logic_tb: random state: cnt %0d, reading %b, read_step %0d, code register %0d, locked %b, short mode %b",
-                 dut.cnt, dut.reading, dut.read_step, dut.fuse_code, dut.locked, dut.short_mode);
+                 dut.core.cnt, dut.core.reading, dut.core.read_step, dut.core.fuse_code, dut.core.locked, dut.core.short_mode);
 `endif
     endtask
 

@@ -14,6 +14,7 @@ run_case() {
     name=$1
     shift
     if iverilog -g2012 -o "$work/$name.vvp" "$root/tests/logic_stim_top.sv" "$root/benches/frame_stim.sv" \
+        "$root/benches/frame_logic_bus.sv" \
         "$@" >"$work/$name.compile" 2>&1 &&
         vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 &&
         grep -q '^[1-9][0-9]* passed, 0 failed$' "$work/$name.log"; then

@@ -1,66 +1,6 @@
 // Frame stimulus around frame_logic in Icarus, behavioural clock
 `timescale 1ns/1ps
 
-// frame_logic with its buses whole, on the RTL or on Yosys' netlist (one port a bit)
-module logic_stim_dut (
-    input  wire clk,
-    input  wire en,
-    input  wire pd,
-    input  wire por_n,
-    input  wire test_short,
-    input  wire vsync_in,
-    input  wire [5:0] trim,
-    input  wire [5:0] fuse_q,
-    input  wire lock_q,
-    output wire vsync_out,
-    output wire tick_out,
-    output wire en_a,
-    output wire preset,
-    output wire fuse_rd,
-    output wire [5:0] code,
-    output wire locked
-);
-
-`ifdef SPLIT_PORTS
-    frame_logic core (
-        .clk(clk),
-        .en(en),
-        .pd(pd),
-        .por_n(por_n),
-        .test_short(test_short),
-        .vsync_in(vsync_in),
-        .\trim[0] (trim[0]),
-        .\trim[1] (trim[1]),
-        .\trim[2] (trim[2]),
-        .\trim[3] (trim[3]),
-        .\trim[4] (trim[4]),
-        .\trim[5] (trim[5]),
-        .\fuse_q[0] (fuse_q[0]),
-        .\fuse_q[1] (fuse_q[1]),
-        .\fuse_q[2] (fuse_q[2]),
-        .\fuse_q[3] (fuse_q[3]),
-        .\fuse_q[4] (fuse_q[4]),
-        .\fuse_q[5] (fuse_q[5]),
-        .lock_q(lock_q),
-        .vsync_out(vsync_out),
-        .tick_out(tick_out),
-        .en_a(en_a),
-        .preset(preset),
-        .fuse_rd(fuse_rd),
-        .\code[0] (code[0]),
-        .\code[1] (code[1]),
-        .\code[2] (code[2]),
-        .\code[3] (code[3]),
-        .\code[4] (code[4]),
-        .\code[5] (code[5]),
-        .locked(locked)
-    );
-`else
-    frame_logic core (.*);
-`endif
-
-endmodule
-
 module logic_stim_top;
 
     localparam real HALF_PERIOD_NS = 3550.0;
@@ -94,7 +34,7 @@ module logic_stim_top;
     );
 
     // an unlocked part with fuse code 24: test_short gives the 2^4 divider
-    logic_stim_dut dut (
+    frame_logic_bus dut (
         .clk(clk),
         .en(drive[1] || !started),
         .pd(1'b0),
@@ -120,7 +60,7 @@ module logic_stim_top;
     wire gap_out;
     integer gap_passes = 0;
 
-    logic_stim_dut gap_dut (
+    frame_logic_bus gap_dut (
         .clk(clk),
         .en(gap_en),
         .pd(1'b0),
