@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch ft_fuse_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so build/logic/fuse_rtl.so
+LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
 .PHONY: all netlist logic layout model-params layout_png demo check unit signoff pending crossings clean datasheet-plots
 
@@ -75,9 +75,6 @@ build/logic/frame_rtl.so: benches/frame_cosim.sv benches/frame_stim.sv rtl/frame
 
 build/logic/logic_rtl.so: benches/logic_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
 	$(call verilate,logic_cosim)
-
-build/logic/fuse_rtl.so: benches/fuse_cosim.sv rtl/frame_logic.sv $(CELL_MODELS)
-	$(call verilate,fuse_cosim)
 
 # whole macro at typical: wake-up and Vsync blocking on the short divider, on the drawn core
 demo: netlist logic layout

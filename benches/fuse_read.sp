@@ -92,13 +92,17 @@ cw_ql lock_q 0 5f
 xtrip vccd 0 vccd link_t q_t ft_fuse_sense
 rlink_t link_t 0 3k
 
-* frame logic as RTL in Verilator; d_cosim lists vector bits MSB first
-abridge_in [clk en test_short t0 t1 t2 t3 t4 t5 q0 q1 q2 q3 q4 q5 lock_q]
-+ [clk_d en_d ts_d t0_d t1_d t2_d t3_d t4_d t5_d q0_d q1_d q2_d q3_d q4_d q5_d lock_q_d] in_bridge
+* frame logic as RTL in Verilator, the whole macro's library; d_cosim lists vector bits MSB
+* first. pd, por_n and vsync_in stay at their running levels.
+vpd pd 0 0
+vpor por_n 0 {vccd}
+vvs vsync_in 0 0
+abridge_in [clk en pd por_n test_short vsync_in t0 t1 t2 t3 t4 t5 q0 q1 q2 q3 q4 q5 lock_q]
++ [clk_d en_d pd_d por_d ts_d vs_d t0_d t1_d t2_d t3_d t4_d t5_d q0_d q1_d q2_d q3_d q4_d q5_d lock_q_d] in_bridge
 .model in_bridge adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=0.1n fall_delay=0.1n
-alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d ts_d en_d clk_d]
-+ [locked_d code5_d code4_d code3_d code2_d code1_d code0_d rd_d tick_d] fuse_cosim
-.model fuse_cosim d_cosim simulation="$ROOT/build/logic/fuse_rtl.so"
+alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_d ts_d por_d pd_d en_d clk_d]
++ [locked_d code5_d code4_d code3_d code2_d code1_d code0_d rd_d preset_d en_a_d tick_d vsync_out_d] logic_cosim
+.model logic_cosim d_cosim simulation="$ROOT/build/logic/logic_rtl.so"
 
 * read strobe as a kit-cell driver into the wire to seven cells; the rest observed
 abridge_out [rd_d locked_d code5_d code4_d code3_d code2_d code1_d code0_d tick_d]
