@@ -8,7 +8,7 @@ CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 
-.PHONY: all netlist logic layout model-params layout_png demo check unit signoff pending crossings clean datasheet-plots
+.PHONY: all netlist logic layout model-params layout_png demo check unit signoff pending crossings head-models clean datasheet-plots
 
 all: netlist logic layout
 
@@ -146,6 +146,16 @@ crossings: netlist logic layout
 	CROSS_COMMIT=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes') \
 	  python3 scripts/crossings_doc.py build/crossings $(CROSS_RUNS) > doc/crossings.md
 	@sed -n '/^## Runs that ended/,$$p' doc/crossings.md
+
+# Rows 1 and 2 under each of the kit's two res_high_po head models (outside CI): core_supply and
+# core_temp at the three corners by signoff, each deck again on a copy of the kit's models whose
+# head carries the discrete model's temperature coefficient, and the divider alone under both;
+# two ngspice runs at a time, record in doc/head_models.md.
+HEAD_JOBS ?= 2
+head-models: netlist layout
+	python3 scripts/head_models.py --self-test
+	python3 scripts/head_models.py --jobs $(HEAD_JOBS) --out build/head_models --report doc/head_models.md \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build/xschem build/logic build/signoff build/layout
