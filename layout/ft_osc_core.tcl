@@ -24,26 +24,27 @@
 # ---------------------------------------------------------------- counts and sizes
 # Half-cell (xschem/ft_halfcell.sch): timing resistor segments, fixed and binary MIM units
 set HC_NR   12            ;# res_high_po segments per half-cell
-set HC_LR   88.1         ;# length of one segment, um (0.35 um wide)
-set HC_NCF  21           ;# fixed MIM units per half-cell, bottom plate on vssa
+set HC_LR   117.0        ;# length of one segment, um (0.35 um wide)
+set HC_NCF  12           ;# fixed MIM units per half-cell, bottom plate on vssa
 set HC_NCB  {1 2 4 8 16 32}   ;# binary MIM units on bot0..bot5, switched by t0..t5
 set HC_WC   5.09         ;# MIM unit side, um
 set HC_COLS 24           ;# MIM columns of the half-cell array, a multiple of 4 (ABBA)
 # Core (spice/ft_osc_core.spice): R1 and C1
 set R1_N    60           ;# R1 segments, each as one timing segment
-set R1_L    88.1
+set R1_L    117.0
 set C1_N    4            ;# C1 plates
 set C1_W    22.2
 # Divider (xschem/ft_vref_div.sch): its chain from the header's drain to vssa, as node, kind and
 # count of segments, node, ...; G res_generic_po strips, U and T timing-film segments (res_high_po
-# 0.35 um) above and below vpre,
+# 0.35 um) above and below vpre, L long timing-film segments below vref,
 # B short res_high_po segments, stacked in columns
-set DV_CHAIN {head G 21 top21 U 1 vpre T 1 low0 G 9 vref B 163 vssa}
+set DV_CHAIN {head G 31 top31 U 1 vpre T 1 low0 G 17 vref L 2 bottom0 B 86 vssa}
 set DV_WG   1.0
 set DV_LG   117.3
-set DV_LT   80.5         ;# timing-film segment below vpre
-set DV_LU   95.7         ;# and above it
+set DV_LT   31.8         ;# timing-film segment below vpre
+set DV_LU   32.0         ;# and above it
 set DV_LB   0.51
+set DV_LL   53.4         ;# long bottom segments, below vref
 set DV_BCOL 20           ;# B segments stacked in one column
 # Averaging amplifier (xschem/ft_vaf_amp.sch): compensation MIM, source and zero resistors
 set AMP_WC  25
@@ -416,7 +417,8 @@ set gp sky130_fd_pr__res_generic_po
 set kinds [dict create \
     G [list $gp [list w $DV_WG l $DV_LG]] \
     T [list $hr [list l $DV_LT]] \
-    U [list $hr [list l $DV_LU]] ]
+    U [list $hr [list l $DV_LU]] \
+    L [list $hr [list l $DV_LL]] ]
 set strips {}; set cols {}
 set from [n [lindex $DV_CHAIN 0]]
 set k 0

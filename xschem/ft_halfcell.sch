@@ -22,10 +22,10 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=chg_n}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=rtop}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdda}
-T {timing R: 12 x 88.1 um of w 0.35, 1.063 MOhm with heads; raised with the fixed array cut
-so that the nominal part still lands near code 22 of a wider span} 240 -320 0 0 0.2 0.2 {}
+T {timing R: 12 x 117 um of w 0.35, 1.41 MOhm with heads; raised with the fixed array cut
+so that both ends of the trim range keep 8% or more margin (doc/trim_extremes.md)} 240 -320 0 0 0.2 0.2 {}
 T {twelve straight segments so the layout is a meander of equal bars} 240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=XR[1:12] W=0.35 L=88.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=XR[1:12] W=0.35 L=117 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=rtop,rs[1:11]}
 C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=rs[1:11],out}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=vssa}
@@ -35,11 +35,11 @@ C {lab_pin.sym} 420 -130 0 0 {name=l8 lab=out}
 C {lab_pin.sym} 380 -100 0 0 {name=l9 lab=rst}
 C {lab_pin.sym} 420 -70 0 0 {name=l10 lab=vssa}
 C {lab_pin.sym} 420 -100 0 0 {name=l11 lab=vssa}
-T {fixed array: 21 units of 55 fF (5.09 um square), 1.16 pF. The drawn core adds about
-0.6 pF at code 0 (ramp wiring, unit plates, the floating bottoms of the off groups) and 0.4 pF
-at code 63, so the extracted periods at codes 0 and 63 match the 32-unit schematic's
-(make trim-extremes on the extracted core)} 40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:21] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
+T {fixed array: 12 units of 55 fF (5.09 um square), 0.66 pF. Cut from 21 because alpha now
+follows the film against res_generic_po (divider), so the span must be wider; the drawn core's
+wiring, plates and floating bottoms of the off groups add to it. Fewer units would make the
+code 0 to 1 step, 4.0% at the slow end, too coarse for the 8.0 Hz limit after drift} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=XCF[1:12] model=cap_mim_m3_1 W=5.09 L=5.09 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l12 lab=out}
 C {lab_pin.sym} 0 130 0 0 {name=l13 lab=vssa}
 T {trim array: binary units, each bottom plate switched to vssa} 40 200 0 0 0.2 0.2 {}

@@ -10,14 +10,14 @@ The slow extreme has the res_high_po body sheet at 1.2 of the kit's nominal, MIM
 
 | extreme | limit (Hz) | supply drift 1.9 / 1.7 V (%) | temp drift 100 / -40 C (%) | step (%) | worst (Hz) | margin (%) | worst, row limits (Hz) | margin (%) |
 |---|---|---|---|---|---|---|---|---|
-| slow | 10.293 | +0.18 / -0.23 | +1.68 / -0.86 | 2.81 | 9.829 | +22.86 | 9.673 | +20.91 |
-| fast | 8.090 | +0.12 / -0.15 | +0.67 / +0.23 | 0.92 | 8.176 | +9.15 | 8.460 | +6.00 |
+| slow | 9.395 | +0.20 / -0.26 | +2.16 / -0.82 | 4.00 | 8.825 | +10.31 | 8.728 | +9.10 |
+| fast | 8.183 | +0.12 / -0.16 | +0.89 / +0.37 | 1.02 | 8.280 | +8.00 | 8.566 | +4.82 |
 
-With the drift measured at each extreme, both extremes are inside the window with 2% margin; with the row limits, the margins are +20.91% (slow) and +6.00% (fast).
+With the drift measured at each extreme, both extremes are inside the window with 2% margin; with the row limits, the margins are +9.10% (slow) and +4.82% (fast).
 
 ## Typical part
 
-At tt, 27 C and 1.8 V the period is 4.2172 us at code 0 and 8.0498 us at code 32 (119.8 ns a code), and 11.7124 us at code 63, a span of 2.777. The trim target of 8.6 Hz falls near code 24.0. The settled vc at code 32 is 0.6312 vdda. The period at code 32 moves -0.32% at -40 C and +1.27% at 100 C.
+At tt, 27 C and 1.8 V the period is 3.9801 us at code 0 and 9.0211 us at code 32 (157.5 ns a code), and 13.8272 us at code 63, a span of 3.474. The trim target of 8.6 Hz falls near code 19.8. The settled vc at code 32 is 0.6271 vdda. The period at code 32 moves -0.14% at -40 C and +1.46% at 100 C.
 
 ## Sensitivity
 
@@ -25,39 +25,39 @@ Each run moves one material from tt_code32 (tt, 27 C, 1.8 V, code 32). The expon
 
 | run | change | period (us) | period change (%) | exponent |
 |---|---|---|---|---|
-| body_up | res_high_po body sheet x1.05 | 8.4589 | +5.083 | +1.016 |
-| heads_up | res_high_po heads x1.05 | 8.2221 | +2.140 | +0.434 |
-| generic_up | res_generic_po sheet x1.05 | 7.8774 | -2.141 | -0.444 |
-| mim_up | MIM area capacitance x1.05 | 8.3943 | +4.280 | +0.859 |
-| fet_ss | ss transistors, poly CD held at 0 | 8.0364 | -0.166 |  |
-| fet_ff | ff transistors, poly CD held at 0 | 8.0606 | +0.135 |  |
-| polycd_up | poly CD +5.5 nm (the ss corner's), tt transistors | 7.6260 | -5.265 |  |
+| body_up | res_high_po body sheet x1.05 | 9.6963 | +7.485 | +1.480 |
+| heads_up | res_high_po heads x1.05 | 9.1278 | +1.183 | +0.241 |
+| generic_up | res_generic_po sheet x1.05 | 8.7122 | -3.424 | -0.714 |
+| mim_up | MIM area capacitance x1.05 | 9.3969 | +4.166 | +0.837 |
+| fet_ss | ss transistors, poly CD held at 0 | 9.0065 | -0.161 |  |
+| fet_ff | ff transistors, poly CD held at 0 | 9.0329 | +0.131 |  |
+| polycd_up | poly CD +5.5 nm (the ss corner's), tt transistors | 8.3989 | -6.897 |  |
 
 ## Runs
 
 | run | conditions | code | supply (V) | temp (C) | period (us) | frame limit (Hz) | settled vc (vdda) |
 |---|---|---|---|---|---|---|---|
-| slow_code0 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | 27 | 5.9288 | 10.293 | 0.6334 |
-| slow_code1 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 1 | 1.8 | 27 | 6.0954 | 10.012 | 0.6342 |
-| fast_code63 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | 27 | 7.5432 | 8.090 | 0.6136 |
-| fast_code62 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 62 | 1.8 | 27 | 7.4740 | 8.165 | 0.6133 |
-| slow_1v7 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.7 | 27 | 5.9152 | 10.317 | 0.6307 |
-| slow_1v9 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.9 | 27 | 5.9391 | 10.275 | 0.6355 |
-| slow_m40c | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | -40 | 5.8776 | 10.383 | 0.6421 |
-| slow_100c | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | 100 | 6.0284 | 10.123 | 0.6228 |
-| fast_1v7 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.7 | 27 | 7.5320 | 8.102 | 0.6108 |
-| fast_1v9 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.9 | 27 | 7.5523 | 8.080 | 0.6158 |
-| fast_m40c | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | -40 | 7.5604 | 8.071 | 0.6264 |
-| fast_100c | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | 100 | 7.5935 | 8.036 | 0.5995 |
-| tt_code0 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 0 | 1.8 | 27 | 4.2172 | 14.470 | 0.6126 |
-| tt_code32 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.0498 | 7.581 | 0.6312 |
-| tt_code63 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 63 | 1.8 | 27 | 11.7124 | 5.210 | 0.6413 |
-| tt_m40c | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | -40 | 8.0239 | 7.605 | 0.6416 |
-| tt_100c | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 100 | 8.1520 | 7.486 | 0.6195 |
-| body_up | tt transistors, res_high_po body 341 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.4589 | 7.214 | 0.6327 |
-| heads_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.050, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.2221 | 7.422 | 0.6391 |
-| generic_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 50.6 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 7.8774 | 7.747 | 0.6229 |
-| mim_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.100 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.3943 | 7.270 | 0.6324 |
-| fet_ss | ss transistors, poly CD +0.0 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.0364 | 7.593 | 0.6297 |
-| fet_ff | ff transistors, poly CD +0.0 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.0606 | 7.571 | 0.6324 |
-| polycd_up | tt transistors, poly CD +5.5 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 7.6260 | 8.002 | 0.6221 |
+| slow_code0 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | 27 | 6.4954 | 9.395 | 0.6848 |
+| slow_code1 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 1 | 1.8 | 27 | 6.7551 | 9.034 | 0.6859 |
+| fast_code63 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | 27 | 7.4572 | 8.183 | 0.5440 |
+| fast_code62 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 62 | 1.8 | 27 | 7.3812 | 8.268 | 0.5436 |
+| slow_1v7 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.7 | 27 | 6.4783 | 9.420 | 0.6823 |
+| slow_1v9 | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.9 | 27 | 6.5085 | 9.376 | 0.6867 |
+| slow_m40c | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | -40 | 6.4420 | 9.473 | 0.6936 |
+| slow_100c | ff transistors, res_high_po body 390 Ohm/sq, heads 0.875, res_generic_po 42.1 Ohm/sq, MIM 2.230 fF/um2 (cap high) | 0 | 1.8 | 100 | 6.6358 | 9.196 | 0.6759 |
+| fast_1v7 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.7 | 27 | 7.4456 | 8.196 | 0.5412 |
+| fast_1v9 | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.9 | 27 | 7.4665 | 8.173 | 0.5460 |
+| fast_m40c | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | -40 | 7.4844 | 8.153 | 0.5569 |
+| fast_100c | ss transistors, res_high_po body 260 Ohm/sq, heads 1.125, res_generic_po 55.6 Ohm/sq, MIM 1.780 fF/um2 (cap low) | 63 | 1.8 | 100 | 7.5239 | 8.111 | 0.5311 |
+| tt_code0 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 0 | 1.8 | 27 | 3.9801 | 15.332 | 0.6030 |
+| tt_code32 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.0211 | 6.765 | 0.6271 |
+| tt_code63 | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 63 | 1.8 | 27 | 13.8272 | 4.413 | 0.6380 |
+| tt_m40c | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | -40 | 9.0088 | 6.774 | 0.6381 |
+| tt_100c | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 100 | 9.1529 | 6.667 | 0.6162 |
+| body_up | tt transistors, res_high_po body 341 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.6963 | 6.294 | 0.6370 |
+| heads_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.050, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.1278 | 6.685 | 0.6315 |
+| generic_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 50.6 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.7122 | 7.004 | 0.6139 |
+| mim_up | tt transistors, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.100 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.3969 | 6.494 | 0.6283 |
+| fet_ss | ss transistors, poly CD +0.0 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.0065 | 6.776 | 0.6258 |
+| fet_ff | ff transistors, poly CD +0.0 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 9.0329 | 6.756 | 0.6283 |
+| polycd_up | tt transistors, poly CD +5.5 nm, res_high_po body 325 Ohm/sq, heads 1.000, res_generic_po 48.2 Ohm/sq, MIM 2.000 fF/um2 (cap nom) | 32 | 1.8 | 27 | 8.3989 | 7.266 | 0.6116 |
