@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch ft_fuse_sense
+CELLS := ft_halfcell ft_comparator ft_vaf_amp ft_vref_div ft_bias ft_osc_switch ft_fuse_sense ft_clk_schmitt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/frame_logic.spice build/logic/frame_rtl.so build/logic/logic_rtl.so
 

@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
 .include ../build/xschem/ft_fuse_sense.spice
+.include ../build/xschem/ft_clk_schmitt.spice
 .option method=gear klu
 .param vdd=1.8 vccd=1.8
 
@@ -15,8 +16,8 @@ vsd vssd 0 0
 * clk edges and places each Vsync from them; it prints errors and the clk period, reports a
 * sequence still open 25% past its 133 edges with its open checks as errors, and raises
 * finished at its end. d_cosim lists vector bits MSB first.
-abridge_clk [clk] [clk_d] clk_bridge
-.model clk_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+abridge_clk [clk_sq] [clk_d] clk_bridge
+.model clk_bridge adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=0.1n fall_delay=0.1n
 alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d clk_d]
 + [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d
 + finished_d err7 err6 err5 err4 err3 err2 err1 err0 vsync_out_d vsync_in_d preset_d en_a_d] frame_cosim
@@ -32,6 +33,9 @@ abridge_done [finished_d err7 err6 err5 err4 err3 err2 err1 err0] [finished coun
 
 xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
 cw_clk clk 0 3f
+* clk squared on vccd at the logic's input; its wire and the logic's clock buffer
+xclk vccd vssd clk clk_sq ft_clk_schmitt
+cw_sq clk_sq 0 22f
 
 .save v(clk) v(en_a) v(preset) v(rd) v(code0) v(code5) v(finished) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 * The run stops when the sequence has finished. tstop is the slowest case, ss_cold, with 25%

@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_cells.inc
 .include ../build/xschem/ft_fuse_sense.spice
+.include ../build/xschem/ft_clk_schmitt.spice
 .option method=gear klu
 .param vdd=1.8 vccd=1.8
 
@@ -24,8 +25,8 @@ bvs vs_src 0 v = 0
 rin_vs vs_src vsync_in 2k
 
 * frame logic as RTL in Verilator for the core's en_a and preset; d_cosim lists vector bits MSB first
-abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
-.model in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+abridge_in [clk_sq en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
+.model in_bridge adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=0.1n fall_delay=0.1n
 alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_d ts_d por_d pd_d en_d clk_d]
 + [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d preset_d en_a_d tick_d vsync_out_d] logic_cosim
 .model logic_cosim d_cosim simulation="$ROOT/build/logic/logic_rtl.so"
@@ -33,6 +34,9 @@ alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_
 
 xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
 cw_clk clk 0 3f
+* clk squared on vccd at the logic's input; its wire and the logic's clock buffer
+xclk vccd vssd clk clk_sq ft_clk_schmitt
+cw_sq clk_sq 0 22f
 
 .save v(vccd) v(clk) v(en_a) v(xcore.vc) i(vsa) i(vibias) i(vsc)
 * The control block stops the run at each change; tstop ends a clock that has stopped, and is

@@ -1,7 +1,7 @@
 * One off state of the standby deck, read over the last half of its off_time: the core must
 * have stopped (clk and en_a low, vc discharged), and the current must have settled, the
 * means of the last two quarters within 2% or 1 nA. The current is vdda's and ibias's, and the
-* seven fuse sense cells' on vccd (the logic is RTL, so draws none here).
+* seven fuse sense cells' and the clk squarer's on vccd (the logic is RTL, so draws none here).
   let points = length(time)
   let off_stop = time[points - 1]
   let quarter = off_time/4

@@ -26,16 +26,20 @@ rin_vs vs_src vsync_in 2k
 
 * frame logic as RTL in Verilator; d_cosim lists vector bits MSB first. Its vccd current is
 * taken from the kit cells in supply_logic.sp.
-abridge_in [clk en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
-.model in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+abridge_in [clk_sq en pd por_n test_short vsync_in] [clk_d en_d pd_d por_d ts_d vs_d] in_bridge
+.model in_bridge adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=0.1n fall_delay=0.1n
 alogic [lock_q_d q5_d q4_d q3_d q2_d q1_d q0_d t5_d t4_d t3_d t2_d t1_d t0_d vs_d ts_d por_d pd_d en_d clk_d]
 + [locked_d code5_d code4_d code3_d code2_d code1_d code0_d fuse_rd_d preset_d en_a_d tick_d vsync_out_d] logic_cosim
 .model logic_cosim d_cosim simulation="@ROOT@/build/logic/logic_rtl.so"
 .include "@ROOT@/benches/logic_drivers.inc"
 
 xcore vdda vssa ibias en_a preset code0 code1 code2 code3 code4 code5 clk ft_osc_core
-* the logic's clock buffer input
 cw_clk clk 0 3f
+* clk squared at the logic's input, on a vccd source of its own: its vccd current is read
+* in supply_logic.sp, which clocks the squarer and the kit-cell logic
+vsc_sq vccd_sq 0 {vccd}
+xclk vccd_sq vssd clk clk_sq ft_clk_schmitt
+cw_sq clk_sq 0 22f
 
 .save v(vdda_src) v(clk) v(preset) v(xcore.vc) i(vsa) i(vibias) i(vsc) i(vt5)
 * The run stops once settled (settle.inc); tstop only ends a clock that has stopped, and is the

@@ -1,5 +1,6 @@
-* supply_logic: vccd current of the frame logic on kit cells, on the core's settled clock, vccd fed through 10 Ohm
+* supply_logic: vccd current of the clk squarer and the frame logic on kit cells, on the core's settled clock, vccd fed through 10 Ohm
 .include "@HEADER@"
+.include "@NETLIST@"
 .include "@PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "@ROOT@/build/logic/frame_logic.spice"
 .include supply_clock.inc
@@ -30,6 +31,9 @@ rin_vs vs_src vsync_in 2k
 * clk from the core's output: its settled period, level and edges, through 1 kOhm
 vclk clk_src 0 pulse(0 {clock_level} 3u {edge_rise} {edge_fall} {clock_high} {clock_period})
 rclk clk_src clk 1k
+* squared on vccd, so its current is in vccd's
+xclk vccd vssd clk clk_sq ft_clk_schmitt
+cw_sq clk_sq 0 20f
 
 * Code 32 on the trim pins (t5 high, the others low), and every link intact: the sense
 * cells' outputs low, through the 30 kOhm or so of their output inverters. The sense cells and
@@ -49,7 +53,7 @@ rq4 vssd q4 30k
 rq5 vssd q5 30k
 rq_lock vssd lock_q 30k
 
-xlogic clk en pd por_n test_short vsync_in t0 t1 t2 t3 t4 t5 q0 q1 q2 q3 q4 q5 lock_q
+xlogic clk_sq en pd por_n test_short vsync_in t0 t1 t2 t3 t4 t5 q0 q1 q2 q3 q4 q5 lock_q
 + vsync_out tick_out en_a preset rd code0 code1 code2 code3 code4 code5 locked vccd vssd frame_logic
 * loads: the core's en_a, preset and code inputs, the read strobe's wire, and the chip's wires on the outputs
 cw_en en_a 0 20f
