@@ -6,8 +6,11 @@
 # faster than 2 us (the fastest settled period seen is 3.04 us, code 0 at ss with low res and
 # cap, doc/crossings.md): the logic is timed at that 2 us bound, not at a made-up fast clock.
 create_clock -name clk -period 2000 [get_ports clk]
-# ft_osc_switch drives only the clock buffer, with edges of about 1 ns (doc/failures.md).
-set_input_transition 1.0 [get_ports clk]
+# clk reaches the port from the squarer ft_clk_schmitt on vccd. Its slowest 10 to 90% edge into
+# the clock buffer is 0.664 ns, at ss_cold (clk_edge_ns, the worst of tt, ss_cold and ff_hot in
+# `signoff sim signoff/frame_timer.toml clk_edge` on the drawn core of commit fb12928), taken up
+# to 0.67 ns.
+set_input_transition 0.67 [get_ports clk]
 
 # Vsync: each rising edge of vsync_in is a clock edge. It releases pass's clear at once, and its
 # copies through the delay line clock pass (vs_d1, tap 5) and pass_r (vs_d2, tap 28); OpenSTA
