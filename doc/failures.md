@@ -384,3 +384,46 @@ Fix: each fuse row says that the sense cells run on vccd alone; the supply bench
 cells' current from its core deck and averages eight running cycles in the kit-cell deck; the
 logic fault is judged on the logic bench alone. The clean-clone run of 391d042 then passed in
 1838 s and 172.5 CPU-minutes, still 38 s over the 30-minute budget and over the aim of 150.
+
+## Row 2 under the discrete head model
+Cause: the divider's bottom was 49% res_high_po heads. The combined models that signoff uses give
+the head no temperature coefficient; the kit's discrete model gives it tc1 -4.3e-4 and tc2
++12e-6 (tnom 30). Under the discrete head the extracted core of 27c7306 drifted +3.45% (tt),
++3.52% (ss_cold) and +3.48% (ff_hot) at -40 C, over row 2 at every corner (make head-models,
+doc/head_models.md as committed in 7c7159c).
+First attempt, not kept: a bottom of four 59.3 um segments (heads about 1%) under a top all of
+res_generic_po. The two films' difference (tc1 0.514e-3 against 0.892e-3) then cancels too
+little: core_temp on the schematic core at tt read -0.32% and +2.05%. Alpha also follows the film
+against res_generic_po, which row 3's grid moves apart: on the schematic core the slow extreme at
+code 0 ran 11.28 Hz and the fast one at code 63 12.29 Hz (trim_extremes.py --core schematic), so
+no code covered both, and a wider span from fewer fixed units would have made the code 0 to 1
+step over 5%, too coarse for the 8.0 Hz limit after drift.
+Fix: a bottom of 27% heads (86 short segments and two of 53.4 um) and a top with 18% timing film,
+the share at which the drift is about the same under both head models; the fixed array cut from
+21 to 12 units and the timing resistor raised to 12 x 117 um (R1 60 x 117 um) for the span.
+core_temp on the extracted core of fb12928: -0.135/+1.462% (tt), -0.081/+1.403% (ss_cold),
+-0.132/+1.480% (ff_hot) under the combined models and +1.967/+2.101%, +2.031/+2.046%,
++1.987/+2.125% under the discrete head (make head-models, doc/head_models.md). Trim extremes:
++10.31% (slow) and +8.00% (fast) margin (doc/trim_extremes.md). The stretch row's 1.5% holds under
+the combined models only; without heads the two films leave +0.18e-3/K and alpha's spread, so
+about 2% under both models is what the kit's two films allow.
+
+## Preset step of a quarter millivolt read as a 1513% overshoot
+Cause: with vpre at the settled vc of tt (wakeup at tt on the new divider: step -0.25 mV), vc rose
+about 4 mV as the preset switches released, past its settled value, and wakeup_overshoot, read
+against the step, was 1513%.
+Fix: the tap 1 mV above the settled vc at tt (RL 31.8 um, RU 32.0 um), so that the step and the
+release's kick have one sign at every corner: steps +1.6, +6.8 and +8.1 mV and overshoots 0.14,
+0.05 and 0.04% at tt, ss_cold and ff_hot (wakeup, commit fb12928).
+
+## Bounce deck at 100 mV passed a plain inverter
+Cause: the clk_edge deck rang vssd 100 mV against vssa on each clk edge. At 100 mV the ring slews
+0.19 V/ns, no faster than clk at mid-rail, and a plain inverter in place of the squarer counted
+every rise right at tt, ss_cold and ff_hot, so the deck could not show the squarer was needed.
+Fix: the ring at 300 mV peak, where a plain inverter counted 2 extra rises at tt and 3 at ff_hot
+(none at ss_cold, where the ring's phase missed its threshold) and the squarer none at any corner.
+
+## Clock squarer's output pfet leaked into row 5
+Cause: the squarer's output pfet at L = 0.15 um leaked 55 nA at ff_hot with clk held low, on
+vccd, which the standby row counts.
+Fix: L = 0.3 um and W = 1.26 um: 31 pA, with the output edge still at most 0.67 ns.
