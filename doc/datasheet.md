@@ -21,7 +21,8 @@ The sign-off tables of that run are in doc/signoff_results.md.
  half-cell A (R, C, trim) --ra--> comparator A --+
  half-cell B (R, C, trim) --rb--> comparator B --+--> ft_osc_switch (latch, mux, drivers) --> clk
  vosc (ra or rb) --R1--> ft_vaf_amp integrator (C1) --> vc: the comparators' threshold
- clk --> frame_logic: 2^14 (2^4) divider, Vsync blocking latch, off, read and preset sequence
+ clk --> ft_clk_schmitt (vccd) --> frame_logic: 2^14 (2^4) divider, Vsync blocking latch, off,
+                                  read and preset sequence
  en, pd, por_n, test_short, vsync_in, t0..t5 --> frame_logic --> vsync_out, tick_out, locked
  fuse links --> ft_fuse_sense x7 (vccd) <-- fuse_rd; fuse_q, lock_q --> frame_logic
  frame_logic --> en_a, preset, code = fuse code | pins --> both half-cells' trim switches
@@ -32,7 +33,13 @@ held in reset; the charging node drives vosc. The integrator (R1 = 5 R into vref
 the comparators' threshold vc until vosc averages vref = alpha vdda over a period. The half-period
 then depends on R, C and alpha, and not to first order on the supply or on the comparators' delay.
 The divider's two poly films (res_high_po and res_generic_po) give alpha a temperature coefficient
-that cancels most of the timing resistor's.
+that cancels most of the timing resistor's. The kit describes the heads of res_high_po two ways,
+with no temperature coefficient (its combined models, which the sign-off runs) and with a large
+one (its discrete model); the heads are 27% of the divider's bottom, the share at which both give
+about the same drift (doc/head_models.md). clk leaves the core with slow, current-starved edges on
+vdda, which keep its switching current off the analog supply; a Schmitt stage on vccd, with about
+0.6 V of hysteresis, squares it at the logic's input, so that ground bounce between vssa and vssd
+cannot add a count.
 
 The logic counts 2^14 clk cycles (2^4 with test_short = 1) and then opens a window; the first Vsync
 that rises while the window is open reaches vsync_out whole, closes the window and restarts the

@@ -28,26 +28,38 @@ and the run that showed it.
   on transistors in the supply bench's vccd deck, on the core's settled clock edges, and runs the
   frame sequence in Icarus; standby simulates the logic as RTL, so its row is the analog supply's
   current, as the specification's row 5 defines it.
-- Each half-cell holds 21 fixed MIM units of 55 fF (1.16 pF drawn; with the drawn core's wiring and
-  plate parasitics about 1.8 pF at code 0), not the specification's "about 3.5 pF fixed", and its
-  timing resistor is 12 segments (1.06 MOhm) in place of 8. Row 3's grid (res_high_po bodies of R,
-  R1 and the divider together at 0.8 to 1.2 of nominal, MIM low to high, heads, res_generic_po and
-  transistors at the opposite corner) spreads the settled period by about 2.3 at a fixed code;
-  covering that with drift and a trim step needs C(63)/C(0) near 2.8, which 63 units of 55 fF give
-  only over about 1.8 pF of fixed capacitance. The trim range is therefore 0.52 to 1.46 of the
-  period at code 32 (4.22 to 11.71 us at tt on the drawn core), wider than the specification's
-  "0.7 to 1.35 of nominal RC"; the nominal part trims near code 24. The frame limit's rows are
-  unchanged. Runs: make trim-extremes on the schematic before drawing (commit 3ec400e), then on
-  the extracted core (doc/trim_extremes.md).
-- The divider's bottom is 163 minimum-length res_high_po segments (0.51 um, heads about half of
-  each) and its top has one timing-film segment on each side of vpre, so that alpha moves less
-  with the film than R does (period exponent to the body sheet 1.01, from 1.50). Its temperature
-  cancellation is partial: the period at code 32 moves -0.37% at -40 C and +1.34% at 100 C on the
-  schematic (make trim-extremes, schematic core), inside row 2's 2.5%.
+- Each half-cell holds 12 fixed MIM units of 55 fF (0.66 pF drawn), not the specification's
+  "about 3.5 pF fixed", and its timing resistor is 12 segments of 117 um (1.41 MOhm) in place of
+  8. Row 3's grid (res_high_po bodies of R, R1 and the divider together at 0.8 to 1.2 of nominal,
+  MIM low to high, heads, res_generic_po and transistors at the opposite corner) spreads the
+  settled period by more than the specification's trim span, and more so since the divider's
+  alpha follows the film against res_generic_po (next item). The trim range is therefore 0.44 to
+  1.53 of the period at code 32 (3.98 to 13.83 us at tt on the drawn core), wider than the
+  specification's "0.7 to 1.35 of nominal RC"; the nominal part trims near code 20, and both ends
+  of the grid keep 8% or more margin after drift and a trim step (make trim-extremes on the
+  extracted core of fb12928, doc/trim_extremes.md). The frame limit's rows are unchanged.
+- The divider's bottom is 27% res_high_po heads (86 minimum-length segments of 0.51 um beside two
+  of 53.4 um) and its top carries two timing-film segments, 18% of it, around vpre. The plan's
+  head-heavy bottom cancelled the timing resistor's drift only under the combined models, which
+  give the head no temperature coefficient; under the discrete model's head the drift reached
+  +3.5% at -40 C (review E1). Without heads the two films alone cancelled too little (core_temp
+  -0.32% and +2.05% at tt on the schematic core) and let alpha follow the film against
+  res_generic_po so far that the grid's slow end at code 0 ran slower than its fast end at code 63
+  (11.28 against 12.29 Hz, trim_extremes.py on the schematic core); a span wide enough for that
+  needs a code step over 5% at the slow end, by an estimate in doc/failures.md. The head
+  share is the one at which the drift is about the same under both head models: +1.48% worst
+  under the combined models and +2.13% under the discrete head, ff_hot, 100 C (make head-models
+  on fb12928, doc/head_models.md).
 - The trim range was set before drawing, as planned, and then centred again on the extracted
   core: the drawn core's ramp wiring and plate parasitics lengthened the period by 13 to 30%
   (doc/failures.md), so the fixed array went from 32 to 21 units and the vpre tap was moved to the
-  drawn core's settled vc.
+  drawn core's settled vc. With the divider of review E1 it went to 12 units, and the tap sits
+  just above the settled vc of every corner, so that the preset step and the release's kick of
+  vc have one sign (doc/failures.md).
+- The clock is squared on vccd at the logic's input by ft_clk_schmitt (review E2, F1), not beside
+  its source on vdda. Its bounce deck rings vssd 300 mV against vssa, three times the review's
+  100 mV, because at 100 mV a plain inverter counted every rise right too (doc/failures.md). The
+  flow's SDC takes the squarer's slowest edge, 0.67 ns, as clk's input transition.
 - The R1 and C1 of the integrator follow the timing resistor: R1 = 60 segments (5 R), C1 = four
   22.2 um MIM plates (4.0 pF), so R1 C1 stays at about 21 us.
 - The divider fault of the model (tests/faults/divider_top_short.patch) is judged on the own row

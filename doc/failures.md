@@ -396,8 +396,13 @@ res_generic_po. The two films' difference (tc1 0.514e-3 against 0.892e-3) then c
 little: core_temp on the schematic core at tt read -0.32% and +2.05%. Alpha also follows the film
 against res_generic_po, which row 3's grid moves apart: on the schematic core the slow extreme at
 code 0 ran 11.28 Hz and the fast one at code 63 12.29 Hz (trim_extremes.py --core schematic), so
-no code covered both, and a wider span from fewer fixed units would have made the code 0 to 1
-step over 5%, too coarse for the 8.0 Hz limit after drift.
+no code covered both. A span wide enough for that needs so few fixed units that the code 0 to
+1 step would be over 5% at the slow end (an estimate from the 14-unit trial below, whose step
+was 3.65%), too coarse for the 8.0 Hz limit after drift.
+Second attempt, not kept: the divider below with 14 fixed units and the timing resistor at
+12 x 106 um. On the extracted core the slow extreme at code 0 ran 9.495 Hz with a 3.65% step to
+code 1, and the fast one at code 63 8.810 Hz, which left about 1% margin at each end after
+centring, against the 5% asked (trim_extremes.py, seven of its runs).
 Fix: a bottom of 27% heads (86 short segments and two of 53.4 um) and a top with 18% timing film,
 the share at which the drift is about the same under both head models; the fixed array cut from
 21 to 12 units and the timing resistor raised to 12 x 117 um (R1 60 x 117 um) for the span.
