@@ -5,7 +5,7 @@ edit by hand. Each run is `signoff sim crossings/crossings.toml BENCH --corner C
 --samples 0`, on the leaf cells' schematics and, where the core is drawn and its layout
 key set, on its extracted netlist (each run's line says which). The corners are defined in
 crossings/crossings.toml; CI's three corners (tt, ss_cold, ff_hot) are not repeated here.
-The runs were made on commit 5af9d8e.
+The runs were made on commit 366515f.
 
 | corner | conditions |
 |---|---|
@@ -20,73 +20,73 @@ The runs were made on commit 5af9d8e.
 
 | bench | corner | exit | rows judged (worst, status) |
 |---|---|---|---|
-| mux_drop | ss_cold_1v9 | 0 | mux_drop, met: 0.0837137 mV (at most 1) at ss_cold_1v9; 2 values from 0.083578 to 0.083714 |
-| amp_loop | ss_cold_1v9 | 0 | amp_stability, met on the schematic: 77.4786 deg (at least 45) at ss_cold_1v9; amp_dc_gain, met on the schematic: 96.0329 dB (at least 70) at ss_cold_1v9 |
-| mux_drop | ff_hot_1v7 | 0 | mux_drop, met: 0.1669353 mV (at most 1) at ff_hot_1v7; 2 values from 0.1498 to 0.16694 |
-| amp_loop | ff_hot_1v7 | 0 | amp_stability, met on the schematic: 64.677 deg (at least 45) at ff_hot_1v7; amp_dc_gain, met on the schematic: 92.1424 dB (at least 70) at ff_hot_1v7 |
-| mux_drop | ss_rc_low | 0 | mux_drop, met: 0.1721329 mV (at most 1) at ss_rc_low; 2 values from 0.17164 to 0.17213 |
-| amp_loop | ss_rc_low | 0 | amp_stability, met on the schematic: 68.2963 deg (at least 45) at ss_rc_low; amp_dc_gain, met on the schematic: 95.3253 dB (at least 70) at ss_rc_low |
-| mux_drop | ff_rc_high | 0 | mux_drop, met: 0.09677098 mV (at most 1) at ff_rc_high; 2 values from 0.088315 to 0.096771 |
-| amp_loop | ff_rc_high | 0 | amp_stability, met on the schematic: 71.9447 deg (at least 45) at ff_rc_high; amp_dc_gain, met on the schematic: 91.8576 dB (at least 70) at ff_rc_high |
-| wakeup | ss_cold_1v9 | 1 | wakeup, met: 91.7243 us (at most 500) at ss_cold_1v9; wakeup_vc_step, missed: -17.5415 mV (at least -10, at most 10) at ss_cold_1v9; wakeup_overshoot, met: 0.00855115 % (at most 20) at ss_cold_1v9; wakeup_decay, met: 0.7607112 (at most 0.9) at ss_cold_1v9 |
-| standby | ss_cold_1v9 | 0 | disabled_current, met: 0.1733923 nA (at most 300) at ss_cold_1v9; 4 values from 0.15912 to 0.17339 |
-| frame | ss_cold_1v9 | 0 | function_tt, met: 0 (at most 0) at ss_cold_1v9; function, met: 0 (at most 0) at ss_cold_1v9 |
-| wakeup | ff_hot_1v7 | 1 | wakeup, met: 76.1798 us (at most 500) at ff_hot_1v7; wakeup_vc_step, missed: 11.71537 mV (at least -10, at most 10) at ff_hot_1v7; wakeup_overshoot, met: 0.02240645 % (at most 20) at ff_hot_1v7; wakeup_decay, met: 0.7685248 (at most 0.9) at ff_hot_1v7 |
-| standby | ff_hot_1v7 | 0 | disabled_current, met: 8.305829 nA (at most 300) at ff_hot_1v7; 4 values from 8.2974 to 8.3058 |
-| frame | ff_hot_1v7 | 0 | function_tt, met: 0 (at most 0) at ff_hot_1v7; function, met: 0 (at most 0) at ff_hot_1v7 |
-| wakeup | ss_rc_low | 1 | wakeup, met: 67.3342 us (at most 500) at ss_rc_low; wakeup_vc_step, missed: 13.42088 mV (at least -10, at most 10) at ss_rc_low; wakeup_overshoot, met: 0.0679911 % (at most 20) at ss_rc_low; wakeup_decay, met: 0.7649073 (at most 0.9) at ss_rc_low |
-| standby | ss_rc_low | 0 | disabled_current, met: 0.1422934 nA (at most 300) at ss_rc_low; 4 values from 0.13194 to 0.14229 |
-| frame | ss_rc_low | 0 | function_tt, met: 0 (at most 0) at ss_rc_low; function, met: 0 (at most 0) at ss_rc_low |
-| wakeup | ff_rc_high | 1 | wakeup, met: 16.6462 us (at most 500) at ff_rc_high; wakeup_vc_step, missed: -12.75256 mV (at least -10, at most 10) at ff_rc_high; wakeup_overshoot, met: 0.01127224 % (at most 20) at ff_rc_high; wakeup_decay, met: 0.7682855 (at most 0.9) at ff_rc_high |
-| standby | ff_rc_high | 0 | disabled_current, met: 8.643339 nA (at most 300) at ff_rc_high; 4 values from 8.6293 to 8.6433 |
-| frame | ff_rc_high | 0 | function_tt, met: 0 (at most 0) at ff_rc_high; function, met: 0 (at most 0) at ff_rc_high |
-| wakeup | ss_cold_vccd_low | 1 | wakeup, met: 91.7259 us (at most 500) at ss_cold_vccd_low; wakeup_vc_step, missed: -17.53631 mV (at least -10, at most 10) at ss_cold_vccd_low; wakeup_overshoot, met: 0.01532534 % (at most 20) at ss_cold_vccd_low; wakeup_decay, met: 0.7672522 (at most 0.9) at ss_cold_vccd_low |
-| standby | ss_cold_vccd_low | 0 | disabled_current, met: 0.1733031 nA (at most 300) at ss_cold_vccd_low; 4 values from 0.15858 to 0.1733 |
-| frame | ss_cold_vccd_low | 0 | function_tt, met: 0 (at most 0) at ss_cold_vccd_low; function, met: 0 (at most 0) at ss_cold_vccd_low |
-| wakeup | ss_cold_vccd_high | 0 | wakeup, met: 14.7342 us (at most 500) at ss_cold_vccd_high; wakeup_vc_step, met: -7.907188 mV (at least -10, at most 10) at ss_cold_vccd_high; wakeup_overshoot, met: 0.04821563 % (at most 20) at ss_cold_vccd_high; wakeup_decay, met: 0.7653153 (at most 0.9) at ss_cold_vccd_high |
-| standby | ss_cold_vccd_high | 0 | disabled_current, met: 0.1425455 nA (at most 300) at ss_cold_vccd_high; 4 values from 0.13216 to 0.14255 |
-| frame | ss_cold_vccd_high | 0 | function_tt, met: 0 (at most 0) at ss_cold_vccd_high; function, met: 0 (at most 0) at ss_cold_vccd_high |
-| wakeup | ff_hot_vccd_low | 0 | wakeup, met: 62.7679 us (at most 500) at ff_hot_vccd_low; wakeup_vc_step, met: 5.165125 mV (at least -10, at most 10) at ff_hot_vccd_low; wakeup_overshoot, met: 0.1137436 % (at most 20) at ff_hot_vccd_low; wakeup_decay, met: 0.7583474 (at most 0.9) at ff_hot_vccd_low |
-| standby | ff_hot_vccd_low | 0 | disabled_current, met: 26.12476 nA (at most 300) at ff_hot_vccd_low; 4 values from 26.111 to 26.125 |
-| frame | ff_hot_vccd_low | 0 | function_tt, met: 0 (at most 0) at ff_hot_vccd_low; function, met: 0 (at most 0) at ff_hot_vccd_low |
-| wakeup | ff_hot_vccd_high | 1 | wakeup, met: 76.1777 us (at most 500) at ff_hot_vccd_high; wakeup_vc_step, missed: 11.71862 mV (at least -10, at most 10) at ff_hot_vccd_high; wakeup_overshoot, met: 0.062934 % (at most 20) at ff_hot_vccd_high; wakeup_decay, met: 0.7711106 (at most 0.9) at ff_hot_vccd_high |
-| standby | ff_hot_vccd_high | 0 | disabled_current, met: 6.383417 nA (at most 300) at ff_hot_vccd_high; 4 values from 6.375 to 6.3834 |
-| frame | ff_hot_vccd_high | 0 | function_tt, met: 0 (at most 0) at ff_hot_vccd_high; function, met: 0 (at most 0) at ff_hot_vccd_high |
+| mux_drop | ss_cold_1v9 | 0 | mux_drop, met: 0.07537259 mV (at most 1) at ss_cold_1v9; 2 values from 0.071143 to 0.075373 |
+| amp_loop | ss_cold_1v9 | 0 | amp_stability, met on the schematic: 77.5998 deg (at least 45) at ss_cold_1v9; amp_dc_gain, met on the schematic: 96.0229 dB (at least 70) at ss_cold_1v9 |
+| mux_drop | ff_hot_1v7 | 0 | mux_drop, met: 0.1926441 mV (at most 1) at ff_hot_1v7; 2 values from 0.14191 to 0.19264 |
+| amp_loop | ff_hot_1v7 | 0 | amp_stability, met on the schematic: 64.7834 deg (at least 45) at ff_hot_1v7; amp_dc_gain, met on the schematic: 92.1352 dB (at least 70) at ff_hot_1v7 |
+| mux_drop | ss_rc_low | 0 | mux_drop, met: 0.1509968 mV (at most 1) at ss_rc_low; 2 values from 0.15044 to 0.151 |
+| amp_loop | ss_rc_low | 0 | amp_stability, met on the schematic: 68.436 deg (at least 45) at ss_rc_low; amp_dc_gain, met on the schematic: 95.3099 dB (at least 70) at ss_rc_low |
+| mux_drop | ff_rc_high | 0 | mux_drop, met: 0.09129609 mV (at most 1) at ff_rc_high; 2 values from 0.083836 to 0.091296 |
+| amp_loop | ff_rc_high | 0 | amp_stability, met on the schematic: 71.9423 deg (at least 45) at ff_rc_high; amp_dc_gain, met on the schematic: 91.8896 dB (at least 70) at ff_rc_high |
+| wakeup | ss_cold_1v9 | 1 | wakeup, met on the schematic: 127.9595 us (at most 500) at ss_cold_1v9; wakeup_vc_step, met on the schematic: -0.332875 mV (at least -10, at most 10) at ss_cold_1v9; wakeup_overshoot, missed on the schematic: 1134.397 % (at most 20) at ss_cold_1v9; wakeup_decay, met on the schematic: 0.796325 (at most 0.9) at ss_cold_1v9 |
+| standby | ss_cold_1v9 | 0 | disabled_current, met on the schematic: 0.4980632 nA (at most 300) at ss_cold_1v9; 4 values from 0.46085 to 0.49806 |
+| frame | ss_cold_1v9 | 0 | function_tt, met on the schematic: 0 (at most 0) at ss_cold_1v9; function, met on the schematic: 0 (at most 0) at ss_cold_1v9 |
+| wakeup | ff_hot_1v7 | 1 | wakeup, met on the schematic: 118.102 us (at most 500) at ff_hot_1v7; wakeup_vc_step, missed on the schematic: 13.63794 mV (at least -10, at most 10) at ff_hot_1v7; wakeup_overshoot, met on the schematic: 0.02245574 % (at most 20) at ff_hot_1v7; wakeup_decay, met on the schematic: 0.7923287 (at most 0.9) at ff_hot_1v7 |
+| standby | ff_hot_1v7 | 0 | disabled_current, met on the schematic: 9.392702 nA (at most 300) at ff_hot_1v7; 4 values from 9.3661 to 9.3927 |
+| frame | ff_hot_1v7 | 0 | function_tt, met on the schematic: 0 (at most 0) at ff_hot_1v7; function, met on the schematic: 0 (at most 0) at ff_hot_1v7 |
+| wakeup | ss_rc_low | 1 | wakeup, met on the schematic: 121.6336 us (at most 500) at ss_rc_low; wakeup_vc_step, missed on the schematic: 28.83588 mV (at least -10, at most 10) at ss_rc_low; wakeup_overshoot, met on the schematic: 0.01083719 % (at most 20) at ss_rc_low; wakeup_decay, met on the schematic: 0.8011947 (at most 0.9) at ss_rc_low |
+| standby | ss_rc_low | 0 | disabled_current, met on the schematic: 0.4273826 nA (at most 300) at ss_rc_low; 4 values from 0.38074 to 0.42738 |
+| frame | ss_rc_low | 0 | function_tt, met on the schematic: 0 (at most 0) at ss_rc_low; function, met on the schematic: 0 (at most 0) at ss_rc_low |
+| wakeup | ff_rc_high | 1 | wakeup, met on the schematic: 47.865 us (at most 500) at ff_rc_high; wakeup_vc_step, missed on the schematic: -10.62588 mV (at least -10, at most 10) at ff_rc_high; wakeup_overshoot, met on the schematic: 0.02940934 % (at most 20) at ff_rc_high; wakeup_decay, met on the schematic: 0.7884952 (at most 0.9) at ff_rc_high |
+| standby | ff_rc_high | 0 | disabled_current, met on the schematic: 9.776872 nA (at most 300) at ff_rc_high; 3 values from 9.7008 to 9.7769 |
+| frame | ff_rc_high | 0 | function_tt, met on the schematic: 0 (at most 0) at ff_rc_high; function, met on the schematic: 0 (at most 0) at ff_rc_high |
+| wakeup | ss_cold_vccd_low | 1 | wakeup, met on the schematic: 127.9615 us (at most 500) at ss_cold_vccd_low; wakeup_vc_step, met on the schematic: -0.3221875 mV (at least -10, at most 10) at ss_cold_vccd_low; wakeup_overshoot, missed on the schematic: 1157.342 % (at most 20) at ss_cold_vccd_low; wakeup_decay, met on the schematic: 0.7839075 (at most 0.9) at ss_cold_vccd_low |
+| standby | ss_cold_vccd_low | 0 | disabled_current, met on the schematic: 0.4451246 nA (at most 300) at ss_cold_vccd_low; 4 values from 0.4073 to 0.44512 |
+| frame | ss_cold_vccd_low | 0 | function_tt, met on the schematic: 0 (at most 0) at ss_cold_vccd_low; function, met on the schematic: 0 (at most 0) at ss_cold_vccd_low |
+| wakeup | ss_cold_vccd_high | 0 | wakeup, met on the schematic: 150.6376 us (at most 500) at ss_cold_vccd_high; wakeup_vc_step, met on the schematic: 6.793188 mV (at least -10, at most 10) at ss_cold_vccd_high; wakeup_overshoot, met on the schematic: 0.04140177 % (at most 20) at ss_cold_vccd_high; wakeup_decay, met on the schematic: 0.7974982 (at most 0.9) at ss_cold_vccd_high |
+| standby | ss_cold_vccd_high | 0 | disabled_current, met on the schematic: 0.4672938 nA (at most 300) at ss_cold_vccd_high; 4 values from 0.43395 to 0.46729 |
+| frame | ss_cold_vccd_high | 0 | function_tt, met on the schematic: 0 (at most 0) at ss_cold_vccd_high; function, met on the schematic: 0 (at most 0) at ss_cold_vccd_high |
+| wakeup | ff_hot_vccd_low | 0 | wakeup, met on the schematic: 102.7701 us (at most 500) at ff_hot_vccd_low; wakeup_vc_step, met on the schematic: 8.136688 mV (at least -10, at most 10) at ff_hot_vccd_low; wakeup_overshoot, met on the schematic: 0.02842066 % (at most 20) at ff_hot_vccd_low; wakeup_decay, met on the schematic: 0.7960262 (at most 0.9) at ff_hot_vccd_low |
+| standby | ff_hot_vccd_low | 0 | disabled_current, met on the schematic: 27.20627 nA (at most 300) at ff_hot_vccd_low; 3 values from 27.125 to 27.206 |
+| frame | ff_hot_vccd_low | 0 | function_tt, met on the schematic: 0 (at most 0) at ff_hot_vccd_low; function, met on the schematic: 0 (at most 0) at ff_hot_vccd_low |
+| wakeup | ff_hot_vccd_high | 1 | wakeup, met on the schematic: 118.1002 us (at most 500) at ff_hot_vccd_high; wakeup_vc_step, missed on the schematic: 13.64356 mV (at least -10, at most 10) at ff_hot_vccd_high; wakeup_overshoot, met on the schematic: 0.0105361 % (at most 20) at ff_hot_vccd_high; wakeup_decay, met on the schematic: 0.7949044 (at most 0.9) at ff_hot_vccd_high |
+| standby | ff_hot_vccd_high | 0 | disabled_current, met on the schematic: 7.528822 nA (at most 300) at ff_hot_vccd_high; 4 values from 7.5023 to 7.5288 |
+| frame | ff_hot_vccd_high | 0 | function_tt, met on the schematic: 0 (at most 0) at ff_hot_vccd_high; function, met on the schematic: 0 (at most 0) at ff_hot_vccd_high |
 
 ## Figures printed by each run
 
-- mux_drop at ss_cold_1v9: mux_drop ss_cold_1v9: t_prev=0.00017976, t_rise=0.00018946, t_fall=0.0001943, t_next=0.00019917, vc_prev=1.2059, vc_now=1.206, top_at_b=0.00019432, top_at_a=0.00019917, top_b=1.237, top_a=1.2395, from_b=0.00018959, from_a=0.00019441, peak_b=8.3714e-05, peak_a=8.3578e-05, drop_mv=0.083578..0.083714, ramp_top_v=1.2395, vc_v=1.206, period_us=9.7072, vc_move_mv=0.098
-- amp_loop at ss_cold_1v9: amp_loop ss_cold_1v9: vc_op=1.1882, vref_op=0.75979, pm_deg=77.479, ugf_khz=750.44, gain_db=96.033
-- mux_drop at ff_hot_1v7: mux_drop ff_hot_1v7: t_prev=0.00012213, t_rise=0.00012856, t_fall=0.00013177, t_next=0.000135, vc_prev=1.0535, vc_now=1.0535, top_at_b=0.00013178, top_at_a=0.000135, top_b=1.1035, top_a=1.1068, from_b=0.00012865, from_a=0.00013183, peak_b=0.0001498, peak_a=0.00016694, drop_mv=0.1498..0.16694, ramp_top_v=1.1068, vc_v=1.0535, period_us=6.4352, vc_move_mv=0.029
-- amp_loop at ff_hot_1v7: amp_loop ff_hot_1v7: vc_op=1.0634, vref_op=0.67908, pm_deg=64.677, ugf_khz=610.75, gain_db=92.142
-- mux_drop at ss_rc_low: mux_drop ss_rc_low: t_prev=0.00010873, t_rise=0.00011442, t_fall=0.00011724, t_next=0.0001201, vc_prev=1.0548, vc_now=1.0544, top_at_b=0.00011726, top_at_a=0.0001201, top_b=1.1068, top_a=1.1114, from_b=0.00011451, from_a=0.00011731, peak_b=0.00017213, peak_a=0.00017164, drop_mv=0.17164..0.17213, ramp_top_v=1.1114, vc_v=1.0544, period_us=5.6787, vc_move_mv=0.426
-- amp_loop at ss_rc_low: amp_loop ss_rc_low: vc_op=1.0658, vref_op=0.68504, pm_deg=68.296, ugf_khz=877.35, gain_db=95.325
-- mux_drop at ff_rc_high: mux_drop ff_rc_high: t_prev=0.00020361, t_rise=0.00021462, t_fall=0.00022012, t_next=0.00022564, vc_prev=1.1997, vc_now=1.1998, top_at_b=0.00022013, top_at_a=0.00022564, top_b=1.2312, top_a=1.2334, from_b=0.00021476, from_a=0.00022023, peak_b=8.8315e-05, peak_a=9.6771e-05, drop_mv=0.088315..0.096771, ramp_top_v=1.2334, vc_v=1.1998, period_us=11.014, vc_move_mv=0.14
-- amp_loop at ff_rc_high: amp_loop ff_rc_high: vc_op=1.1859, vref_op=0.75345, pm_deg=71.945, ugf_khz=511.38, gain_db=91.858
-- wakeup at ss_cold_1v9: wakeup ss_cold_1v9: t_rise=none, vc_mean=1.1889..1.2064, t_release=7.7529e-05, vc_release_v=1.1889, vc_settled_v=1.2064, vc_step_mv=-17.541, overshoot_pct=0.0085512, decay_per_cycle=0.76071, decay_cycles=20, settle_us=91.724, settled_period_us=9.7119, full_periods=71
-- standby at ss_cold_1v9: standby ss_cold_1v9: early_na=1.6148e-10..1.8236e-10, late_na=1.5912e-10..1.7339e-10, clk_top=2.2544e-08..2.3425e-08, en_a_top=1.4378e-10..1.4432e-10, vc_top=1.6219e-08..1.7441e-08, disabled_na=0.15912..0.17339
-- frame at ss_cold_1v9: frame ss_cold_1v9: period_us=4.9599, errors=0
-- wakeup at ff_hot_1v7: wakeup ff_hot_1v7: t_rise=none, vc_mean=1.0537..1.0684, t_release=5.5037e-05, vc_release_v=1.0654, vc_settled_v=1.0537, vc_step_mv=11.715, overshoot_pct=0.022406, decay_per_cycle=0.76852, decay_cycles=24, settle_us=76.18, settled_period_us=6.4348, full_periods=107
-- standby at ff_hot_1v7: standby ff_hot_1v7: early_na=8.3008e-09..8.314e-09, late_na=8.2974e-09..8.3058e-09, clk_top=5.7092e-08..5.7352e-08, en_a_top=1.8882e-10..1.8944e-10, vc_top=2.8927e-08..2.9197e-08, disabled_na=8.2974..8.3058
-- frame at ff_hot_1v7: frame ff_hot_1v7: period_us=3.4705, errors=0
-- wakeup at ss_rc_low: wakeup ss_rc_low: t_rise=8.0098e-06..0.00068458, vc_mean=1.0534..1.0709, t_release=4.9241e-05, vc_release_v=1.0668, vc_settled_v=1.0534, vc_step_mv=13.421, overshoot_pct=0.067991, decay_per_cycle=0.76491, decay_cycles=23, settle_us=67.334, settled_period_us=5.6669, full_periods=121
-- standby at ss_rc_low: standby ss_rc_low: early_na=1.343e-10..1.4954e-10, late_na=1.3194e-10..1.4229e-10, clk_top=1.8136e-08..1.8721e-08, en_a_top=1.4634e-10..1.4714e-10, vc_top=1.6624e-08..1.7204e-08, disabled_na=0.13194..0.14229
-- frame at ss_rc_low: frame ss_rc_low: period_us=3.0386, errors=0
-- wakeup at ff_rc_high: wakeup ff_rc_high: t_rise=none, vc_mean=1.1876..1.2004, t_release=8.7791e-05, vc_release_v=1.1877, vc_settled_v=1.2004, vc_step_mv=-12.753, overshoot_pct=0.011272, decay_per_cycle=0.76829, decay_cycles=20, settle_us=16.646, settled_period_us=11.022, full_periods=62
-- standby at ff_rc_high: standby ff_rc_high: early_na=8.6326e-09..8.6533e-09, late_na=8.6293e-09..8.6433e-09, clk_top=6.1212e-08..6.37e-08, en_a_top=1.8427e-10..1.8509e-10, vc_top=2.8323e-08..3.0608e-08, disabled_na=8.6293..8.6433
-- frame at ff_rc_high: frame ff_rc_high: period_us=5.6437, errors=0
-- wakeup at ss_cold_vccd_low: wakeup ss_cold_vccd_low: t_rise=none, vc_mean=1.1889..1.2064, t_release=7.7532e-05, vc_release_v=1.1889, vc_settled_v=1.2064, vc_step_mv=-17.536, overshoot_pct=0.015325, decay_per_cycle=0.76725, decay_cycles=21, settle_us=91.726, settled_period_us=9.7119, full_periods=71
-- standby at ss_cold_vccd_low: standby ss_cold_vccd_low: early_na=1.6093e-10..1.8226e-10, late_na=1.5858e-10..1.733e-10, clk_top=2.2565e-08..2.3442e-08, en_a_top=1.4654e-10..1.4684e-10, vc_top=1.6219e-08..1.744e-08, disabled_na=0.15858..0.1733
-- frame at ss_cold_vccd_low: frame ss_cold_vccd_low: period_us=4.9599, errors=0
-- wakeup at ss_cold_vccd_high: wakeup ss_cold_vccd_high: t_rise=none, vc_mean=1.0637..1.0717, t_release=7.8262e-05, vc_release_v=1.0638, vc_settled_v=1.0717, vc_step_mv=-7.9072, overshoot_pct=0.048216, decay_per_cycle=0.76532, decay_cycles=16, settle_us=14.734, settled_period_us=9.6881, full_periods=71
-- standby at ss_cold_vccd_high: standby ss_cold_vccd_high: early_na=1.3451e-10..1.4977e-10, late_na=1.3216e-10..1.4255e-10, clk_top=1.8117e-08..1.8699e-08, en_a_top=1.4356e-10..1.4413e-10, vc_top=1.6624e-08..1.7202e-08, disabled_na=0.13216..0.14255
-- frame at ss_cold_vccd_high: frame ss_cold_vccd_high: period_us=4.9323, errors=0
-- wakeup at ff_hot_vccd_low: wakeup ff_hot_vccd_low: t_rise=none, vc_mean=1.1856..1.1956, t_release=5.4693e-05, vc_release_v=1.1908, vc_settled_v=1.1856, vc_step_mv=5.1651, overshoot_pct=0.11374, decay_per_cycle=0.75835, decay_cycles=24, settle_us=62.768, settled_period_us=6.4608, full_periods=106
-- standby at ff_hot_vccd_low: standby ff_hot_vccd_low: early_na=2.6114e-08..2.6135e-08, late_na=2.6111e-08..2.6125e-08, clk_top=6.1259e-08..6.373e-08, en_a_top=1.8899e-10..1.8942e-10, vc_top=2.8305e-08..3.0578e-08, disabled_na=26.111..26.125
-- frame at ff_hot_vccd_low: frame ff_hot_vccd_low: period_us=3.4931, errors=0
-- wakeup at ff_hot_vccd_high: wakeup ff_hot_vccd_high: t_rise=none, vc_mean=1.0537..1.0684, t_release=5.5034e-05, vc_release_v=1.0654, vc_settled_v=1.0537, vc_step_mv=11.719, overshoot_pct=0.062934, decay_per_cycle=0.77111, decay_cycles=24, settle_us=76.178, settled_period_us=6.4347, full_periods=107
-- standby at ff_hot_vccd_high: standby ff_hot_vccd_high: early_na=6.3783e-09..6.3891e-09, late_na=6.375e-09..6.3834e-09, clk_top=5.704e-08..5.7294e-08, en_a_top=1.8373e-10..1.8448e-10, vc_top=2.8927e-08..2.9195e-08, disabled_na=6.375..6.3834
-- frame at ff_hot_vccd_high: frame ff_hot_vccd_high: period_us=3.4706, errors=0
+- mux_drop at ss_cold_1v9: mux_drop ss_cold_1v9: t_prev=0.00019921, t_rise=0.00020988, t_fall=0.00021519, t_next=0.00022054, vc_prev=1.185, vc_now=1.1851, top_at_b=0.00021521, top_at_a=0.00022055, top_b=1.2167, top_a=1.2192, from_b=0.00021001, from_a=0.00021531, peak_b=7.1143e-05, peak_a=7.5373e-05, drop_mv=0.071143..0.075373, ramp_top_v=1.2192, vc_v=1.1851, period_us=10.669, vc_move_mv=0.02
+- amp_loop at ss_cold_1v9: amp_loop ss_cold_1v9: vc_op=1.184, vref_op=0.7467, pm_deg=77.6, ugf_khz=751.15, gain_db=96.023
+- mux_drop at ff_hot_1v7: mux_drop ff_hot_1v7: t_prev=0.00013817, t_rise=0.00014547, t_fall=0.0001491, t_next=0.00015277, vc_prev=1.0541, vc_now=1.054, top_at_b=0.00014912, top_at_a=0.00015277, top_b=1.1014, top_a=1.1046, from_b=0.00014556, from_a=0.00014917, peak_b=0.00014191, peak_a=0.00019264, drop_mv=0.14191..0.19264, ramp_top_v=1.1046, vc_v=1.054, period_us=7.298, vc_move_mv=0.052
+- amp_loop at ff_hot_1v7: amp_loop ff_hot_1v7: vc_op=1.0657, vref_op=0.6785, pm_deg=64.783, ugf_khz=610.77, gain_db=92.135
+- mux_drop at ss_rc_low: mux_drop ss_rc_low: t_prev=0.00012029, t_rise=0.00012652, t_fall=0.00012962, t_next=0.00013274, vc_prev=1.034, vc_now=1.0335, top_at_b=0.00012964, top_at_a=0.00013275, top_b=1.084, top_a=1.0884, from_b=0.00012662, from_a=0.00012968, peak_b=0.000151, peak_a=0.00015044, drop_mv=0.15044..0.151, ramp_top_v=1.0884, vc_v=1.0335, period_us=6.2233, vc_move_mv=0.555
+- amp_loop at ss_rc_low: amp_loop ss_rc_low: vc_op=1.0593, vref_op=0.66845, pm_deg=68.436, ugf_khz=878.25, gain_db=95.31
+- mux_drop at ff_rc_high: mux_drop ff_rc_high: t_prev=0.00023159, t_rise=0.00024412, t_fall=0.00025037, t_next=0.00025665, vc_prev=1.2032, vc_now=1.2034, top_at_b=0.00025038, top_at_a=0.00025665, top_b=1.2343, top_a=1.2365, from_b=0.00024426, from_a=0.00025049, peak_b=8.3836e-05, peak_a=9.1296e-05, drop_mv=0.083836..0.091296, ramp_top_v=1.2365, vc_v=1.2034, period_us=12.531, vc_move_mv=0.142
+- amp_loop at ff_rc_high: amp_loop ff_rc_high: vc_op=1.1917, vref_op=0.75817, pm_deg=71.942, ugf_khz=512.59, gain_db=91.89
+- wakeup at ss_cold_1v9: wakeup ss_cold_1v9: t_rise=none, vc_mean=1.1848..1.189, t_release=0.00013296, vc_release_v=1.1849, vc_settled_v=1.1852, vc_step_mv=-0.33287, overshoot_pct=1134.4, decay_per_cycle=0.79632, decay_cycles=26, settle_us=127.96, settled_period_us=10.671, full_periods=63
+- standby at ss_cold_1v9: standby ss_cold_1v9: early_na=4.632e-10..5.0945e-10, late_na=4.6085e-10..4.9806e-10, clk_top=2.3064e-08..2.363e-08, en_a_top=1.436e-10..1.44e-10, vc_top=1.6219e-08..1.7389e-08, disabled_na=0.46085..0.49806
+- frame at ss_cold_1v9: frame ss_cold_1v9: period_us=4.532, errors=0
+- wakeup at ff_hot_1v7: wakeup ff_hot_1v7: t_rise=none, vc_mean=1.0541..1.0691, t_release=9.3417e-05, vc_release_v=1.0677, vc_settled_v=1.0541, vc_step_mv=13.638, overshoot_pct=0.022456, decay_per_cycle=0.79233, decay_cycles=27, settle_us=118.1, settled_period_us=7.2961, full_periods=93
+- standby at ff_hot_1v7: standby ff_hot_1v7: early_na=9.3695e-09..9.4052e-09, late_na=9.3661e-09..9.3927e-09, clk_top=5.7086e-08..6.0034e-08, en_a_top=1.885e-10..1.8946e-10, vc_top=2.8926e-08..3.1461e-08, disabled_na=9.3661..9.3927
+- frame at ff_hot_1v7: frame ff_hot_1v7: period_us=3.3721, errors=0
+- wakeup at ss_rc_low: wakeup ss_rc_low: t_rise=none, vc_mean=1.0315..1.0612, t_release=8.2071e-05, vc_release_v=1.0603, vc_settled_v=1.0315, vc_step_mv=28.836, overshoot_pct=0.010837, decay_per_cycle=0.80119, decay_cycles=28, settle_us=121.63, settled_period_us=6.2019, full_periods=109
+- standby at ss_rc_low: standby ss_rc_low: early_na=3.8311e-10..4.4051e-10, late_na=3.8074e-10..4.2738e-10, clk_top=1.8559e-08..1.8723e-08, en_a_top=1.4659e-10..1.4716e-10, vc_top=1.6624e-08..1.7202e-08, disabled_na=0.38074..0.42738
+- frame at ss_rc_low: frame ss_rc_low: period_us=2.8363, errors=0
+- wakeup at ff_rc_high: wakeup ff_rc_high: t_rise=none, vc_mean=1.1933..1.204, t_release=0.00015297, vc_release_v=1.1934, vc_settled_v=1.204, vc_step_mv=-10.626, overshoot_pct=0.029409, decay_per_cycle=0.7885, decay_cycles=23, settle_us=47.865, settled_period_us=12.54, full_periods=53
+- standby at ff_rc_high: standby ff_rc_high: early_na=9.7041e-09..9.7878e-09, late_na=9.7008e-09..9.7769e-09, clk_top=6.1211e-08..6.37e-08, en_a_top=1.8417e-10..1.851e-10, vc_top=2.8322e-08..3.0606e-08, disabled_na=9.7008..9.7769
+- frame at ff_rc_high: frame ff_rc_high: period_us=5.3517, errors=0
+- wakeup at ss_cold_vccd_low: wakeup ss_cold_vccd_low: t_rise=none, vc_mean=1.1848..1.189, t_release=0.00013297, vc_release_v=1.1849, vc_settled_v=1.1852, vc_step_mv=-0.32219, overshoot_pct=1157.3, decay_per_cycle=0.78391, decay_cycles=24, settle_us=127.96, settled_period_us=10.671, full_periods=63
+- standby at ss_cold_vccd_low: standby ss_cold_vccd_low: early_na=4.0964e-10..4.5672e-10, late_na=4.073e-10..4.4512e-10, clk_top=2.3083e-08..2.381e-08, en_a_top=1.4641e-10..1.4689e-10, vc_top=1.6219e-08..1.743e-08, disabled_na=0.4073..0.44512
+- frame at ss_cold_vccd_low: frame ss_cold_vccd_low: period_us=4.5318, errors=0
+- wakeup at ss_cold_vccd_high: wakeup ss_cold_vccd_high: t_rise=none, vc_mean=1.0534..1.0631, t_release=0.00013406, vc_release_v=1.0602, vc_settled_v=1.0534, vc_step_mv=6.7932, overshoot_pct=0.041402, decay_per_cycle=0.7975, decay_cycles=28, settle_us=150.64, settled_period_us=10.645, full_periods=63
+- standby at ss_cold_vccd_high: standby ss_cold_vccd_high: early_na=4.3631e-10..4.771e-10, late_na=4.3395e-10..4.6729e-10, clk_top=1.8409e-08..1.8701e-08, en_a_top=1.4372e-10..1.4423e-10, vc_top=1.6624e-08..1.7197e-08, disabled_na=0.43395..0.46729
+- frame at ss_cold_vccd_high: frame ss_cold_vccd_high: period_us=4.4988, errors=0
+- wakeup at ff_hot_vccd_low: wakeup ff_hot_vccd_low: t_rise=none, vc_mean=1.1852..1.1963, t_release=9.292e-05, vc_release_v=1.1933, vc_settled_v=1.1852, vc_step_mv=8.1367, overshoot_pct=0.028421, decay_per_cycle=0.79603, decay_cycles=28, settle_us=102.77, settled_period_us=7.3243, full_periods=92
+- standby at ff_hot_vccd_low: standby ff_hot_vccd_low: early_na=2.7128e-08..2.7219e-08, late_na=2.7125e-08..2.7206e-08, clk_top=6.1259e-08..6.3737e-08, en_a_top=1.8893e-10..1.8966e-10, vc_top=2.8304e-08..3.058e-08, disabled_na=27.125..27.206
+- frame at ff_hot_vccd_low: frame ff_hot_vccd_low: period_us=3.3963, errors=0
+- wakeup at ff_hot_vccd_high: wakeup ff_hot_vccd_high: t_rise=none, vc_mean=1.0541..1.0691, t_release=9.3416e-05, vc_release_v=1.0677, vc_settled_v=1.0541, vc_step_mv=13.644, overshoot_pct=0.010536, decay_per_cycle=0.7949, decay_cycles=27, settle_us=118.1, settled_period_us=7.296, full_periods=93
+- standby at ff_hot_vccd_high: standby ff_hot_vccd_high: early_na=7.5056e-09..7.5383e-09, late_na=7.5023e-09..7.5288e-09, clk_top=5.704e-08..5.9983e-08, en_a_top=1.8417e-10..1.847e-10, vc_top=2.8926e-08..3.1465e-08, disabled_na=7.5023..7.5288
+- frame at ff_hot_vccd_high: frame ff_hot_vccd_high: period_us=3.3722, errors=0
 
 ## Runs that ended non-zero or judged nothing (a row missed, or the run failed)
 
@@ -99,9 +99,9 @@ The runs were made on commit 5af9d8e.
 
 ## Rows not met
 
-- wakeup:ss_cold_1v9: wakeup_vc_step, missed: -17.5415 mV (at least -10, at most 10) at ss_cold_1v9
-- wakeup:ff_hot_1v7: wakeup_vc_step, missed: 11.71537 mV (at least -10, at most 10) at ff_hot_1v7
-- wakeup:ss_rc_low: wakeup_vc_step, missed: 13.42088 mV (at least -10, at most 10) at ss_rc_low
-- wakeup:ff_rc_high: wakeup_vc_step, missed: -12.75256 mV (at least -10, at most 10) at ff_rc_high
-- wakeup:ss_cold_vccd_low: wakeup_vc_step, missed: -17.53631 mV (at least -10, at most 10) at ss_cold_vccd_low
-- wakeup:ff_hot_vccd_high: wakeup_vc_step, missed: 11.71862 mV (at least -10, at most 10) at ff_hot_vccd_high
+- wakeup:ss_cold_1v9: wakeup_overshoot, missed on the schematic: 1134.397 % (at most 20) at ss_cold_1v9
+- wakeup:ff_hot_1v7: wakeup_vc_step, missed on the schematic: 13.63794 mV (at least -10, at most 10) at ff_hot_1v7
+- wakeup:ss_rc_low: wakeup_vc_step, missed on the schematic: 28.83588 mV (at least -10, at most 10) at ss_rc_low
+- wakeup:ff_rc_high: wakeup_vc_step, missed on the schematic: -10.62588 mV (at least -10, at most 10) at ff_rc_high
+- wakeup:ss_cold_vccd_low: wakeup_overshoot, missed on the schematic: 1157.342 % (at most 20) at ss_cold_vccd_low
+- wakeup:ff_hot_vccd_high: wakeup_vc_step, missed on the schematic: 13.64356 mV (at least -10, at most 10) at ff_hot_vccd_high

@@ -255,6 +255,24 @@ cause of that difference was not traced further. Not kept. Three attempts are re
 row; it stays open at the crossings in signoff/pending with its best figure, -17.5 and +13.4 mV
 (doc/crossings.md), until the whole specification is built.
 
+## Preset step at the crossings: the tap just above the settled vc (fourth attempt, kept)
+Attempt: with the new divider, the tap (vpre, between RU and RL) placed 1 mV above the settled vc
+at tt (RU 32.0 um, RL 31.8 um), so that the step and the release's kick (vc rises about 4 mV as
+the preset switches open) have one sign at tt, ss_cold and ff_hot (see the overshoot entry below).
+Runs: make crossings on commit 366515f (doc/crossings.md), wakeup on the extracted core. The tap
+sits at 0.624 to 0.628 vdda; the settled vc now runs from 0.607 vdda (ss_rc_low) to 0.634 vdda
+(ff_rc_high), wider than the old core's 0.620 to 0.635, because the fixed array's share of the
+timing capacitance fell from 21 to 12 units. Steps: -0.33 mV (ss_cold_1v9 and ss_cold_vccd_low),
++13.6 mV (ff_hot_1v7 and ff_hot_vccd_high), +28.8 mV (ss_rc_low), -10.6 mV (ff_rc_high), +6.8 and
++8.1 mV at the two other supply splits. vc_step is missed at four crossings instead of six, but
+where the step is a third of a millivolt the kick of about 3.8 mV is read against it as an
+overshoot of 1134% (ss_cold_1v9) and 1157% (ss_cold_vccd_low), against 20%: the overshoot row,
+which reads the loop's excursion against the step, is missed at those two. No fixed tap meets
+both rows at every crossing: the settled vc spreads 0.027 vdda, 51 mV at 1.9 V, against a window
+of 20 mV. Kept, as the placement with the fewest misses. Four attempts are recorded for this row;
+it and the overshoot at those two crossings stay open in signoff/pending with their best figures,
+until the whole specification is built.
+
 ## Model: one ramp start for every code
 Cause: the first fit took the ramp's start t_s (its exponential origin after the other cell's mux
 breaks, read from two levels of the ramp) at code 32 only and used it at every code. At tt the
