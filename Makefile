@@ -103,7 +103,8 @@ TRIM_JOBS ?= 2
 trim-extremes: netlist layout
 	signoff extract signoff/ft_osc_core.toml
 	python3 scripts/trim_extremes.py --self-test
-	python3 scripts/trim_extremes.py --core extracted --jobs $(TRIM_JOBS) --out build/trim_extremes --report doc/trim_extremes.md
+	python3 scripts/trim_extremes.py --core extracted --jobs $(TRIM_JOBS) --out build/trim_extremes --report doc/trim_extremes.md \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')"
 
 # The model's parameters at tt, which the logic bench reads (generated: the trim_model bench's fit)
 model-params: netlist logic layout
