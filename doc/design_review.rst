@@ -149,12 +149,12 @@ with the fix that the design now carries, the run that shows it handled and its 
      - vosc mux dead zone at slow, cold, low supply
      - lvt mux devices, nfet 4/0.25 with pfet 10/0.35
      - own row mux_drop (at most 1 mV, over a settled cycle) in both configurations, and at the four range crossings
-     - handled: 0.103 to 0.171 mV over the three corners in the CI run (extracted core), 0.084 to 0.172 mV at the four range crossings
+     - handled: 0.103 to 0.171 mV over the three corners in the CI run (extracted core), 0.075 to 0.193 mV at the four range crossings (make crossings on 366515f)
    * - D3
      - vpre preset switch in the same dead zone
      - lvt preset switches (nfet 1/0.25, pfet 2/0.35); the off-state current kept under budget by a divider gated at its head, whose taps sit at vssa when off
      - own row wakeup_vc_step (within 10 mV); disabled_current from standby
-     - handled at the three corners: step -7.9 mV worst (ss_cold), wake-up 62.8 us worst (ff_hot), disabled current 8.64 nA worst (ff_hot), CI run. Open at six of the eight crossings (-17.5 to +13.4 mV): listed in signoff/pending with its cause after three recorded attempts (doc/failures.md)
+     - handled at the three corners: step -7.9 mV worst (ss_cold), wake-up 62.8 us worst (ff_hot), disabled current 8.64 nA worst (ff_hot), CI run. Open at four of the eight crossings (+13.6, +28.8 and -10.6 mV, make crossings on 366515f), and the overshoot read against a -0.33 mV step at two more: listed in signoff/pending with the cause after four recorded attempts (doc/failures.md)
    * - D4
      - trim range short of row 3's grid once the divider's materials move with it
      - divider resized (heads-heavy bottom, one timing-film segment each side of vpre), R raised to 12 segments, fixed array cut (21 units on the drawn core)
@@ -164,7 +164,7 @@ with the fix that the design now carries, the run that shows it handled and its 
      - averaging loop's stability shown only with ideal neighbours
      - amp_loop and amp_noise take vref and the bias from ft_vref_div and ft_bias as transistors, and the comparators as vc's load; the release response is read in the whole core
      - locked amp_stability; own rows wakeup_overshoot (at most 20%) and wakeup_decay (at most 0.9 a cycle)
-     - handled: phase margin 63.8 deg worst (ff_hot), overshoot 9.9% worst (tt), decay 0.775 a cycle worst (ss_cold), CI run; 64.7 to 77.5 deg at the range crossings
+     - handled: phase margin 63.8 deg worst (ff_hot), overshoot 9.9% worst (tt), decay 0.775 a cycle worst (ss_cold), CI run; 64.8 to 77.6 deg at the range crossings (make crossings on 366515f)
    * - D6
      - frame bench's sequence nearly filled its run
      - the stimulus counts edges, with a watchdog at 133 + 25% edges and a finished bit; the run stops when the sequence ends, tstop from ss_cold with 25% margin; an unfinished sequence counts as errors
@@ -174,7 +174,7 @@ with the fix that the design now carries, the run that shows it handled and its 
      - off state measured only from power-up
      - standby runs the macro, then turns it off from a running oscillator by en, by pd and by por_n, and reads each state once clk, en_a and vc have fallen and the current has stopped moving
      - standby (row disabled_current: the worst of the four states)
-     - handled: worst of the four off states 8.64 nA at ff_hot (CI run); 26.1 nA at ff_hot with vccd 1.7 V under vdda 1.9 V (crossings)
+     - handled: worst of the four off states 8.64 nA at ff_hot (CI run); 27.2 nA at ff_hot with vccd 1.7 V under vdda 1.9 V (make crossings on 366515f)
    * - D8
      - amp benches simulated other device forms than the core's
      - benches/avg_rc.inc holds the core's R1 and C1 lines; tests/test_avg_rc.py fails if they differ
@@ -184,13 +184,13 @@ with the fix that the design now carries, the run that shows it handled and its 
      - vdda and vccd cross without level shifting, untested at unequal levels
      - no change needed where the runs pass
      - make crossings: wakeup, standby and frame at vdda 1.9 V with vccd 1.7 V and the reverse, at ss_cold and ff_hot (doc/crossings.md)
-     - handled for function and current: 0 wrong decisions and at most 26.1 nA off at all four supply splits; vc's step misses at two of them (ss_cold with vdda 1.9 V, ff_hot with vdda 1.7 V) by the same amount as with vccd equal, so it follows vdda, not the crossing (signoff/pending)
+     - handled for function and current: 0 wrong decisions and at most 27.2 nA off at all four supply splits (make crossings on 366515f); vc's step misses at ff_hot with vdda 1.7 V (+13.6 mV) and its overshoot at ss_cold with vdda 1.9 V (1157% of a -0.32 mV step), each by the same amount as with vccd equal, so they follow vdda, not the crossing (signoff/pending)
 
 Review of the built specification (E1 to E5)
 --------------------------------------------
 
-Read after the model, the logic's flow and the datasheet landed. E1 and E2 are taken by later
-work, the divider's head models and a squared clock into the logic, and stay open here.
+Read after the model, the logic's flow and the datasheet landed. E1 and E2 were taken by later
+work, the divider's head models and a squared clock into the logic.
 
 .. list-table::
    :header-rows: 1
@@ -202,14 +202,14 @@ work, the divider's head models and a squared clock into the logic, and stay ope
      - status
    * - E1
      - row 2's temperature cancellation rests on the combined models' heads, which carry no temperature coefficient; with the discrete model's head coefficients the drift at -40 C is +3.4 to +3.5% at every corner
-     - none yet: a divider whose cancellation does not hang on the heads
-     - core_temp under each head model (a make target still to be written)
-     - open (signoff/pending, review_E1)
+     - a divider whose bottom is 27% res_high_po heads (86 short segments and two of 53.4 um) and whose top is 18% timing film, the share at which the drift is about the same under both head models; alpha's sensitivity to the head coefficient 0.16, from 0.29; the trim range re-centred (12 fixed units, timing R 12 x 117 um)
+     - make head-models (core_temp and core_supply at tt, ss_cold and ff_hot under the combined models and with the discrete model's head coefficients, and the divider alone under both: doc/head_models.md); core_temp in CI (combined models); make trim-extremes (doc/trim_extremes.md)
+     - handled: row 2 worst +1.480% under the combined models and +2.125% under the discrete head (ff_hot, 100 C), make head-models on the extracted core of fb12928; CI_ROW2
    * - E2
      - clk reaches the logic's clock buffer with a 12.1 ns rise and a 7.7 ns fall at tt, across from vdda/vssa to vccd/vssd; bounce on a slow edge could add a count and shorten an interval
-     - none yet: a Schmitt stage on vccd at the logic's input
-     - an own row for the squared edge and a bounce deck, still to be written
-     - open (signoff/pending, review_E2)
+     - ft_clk_schmitt: a six-transistor Schmitt and an output inverter on vccd between the core's clk and the logic's clock buffer; the flow's SDC takes the clock's input transition (0.67 ns) from its slowest edge
+     - clk_edge (own rows clk_edge_ns on the drawn core's clk, and clk_bounce_errors with vccd/vssd ringing 300 mV against vssa on every clk edge) and clk_schmitt (own row clk_hysteresis), at every corner; flow (SDC)
+     - handled: CI_CLK
    * - E3
      - test_short was read live by the terminal count: a one-cycle pulse from the host ended the interval at 2^4 cycles
      - the logic takes test_short into a flag only on the edge that ends a fuse read, and only while the lock link reads intact (short = test_short and not lock); a change between reads does nothing
@@ -229,8 +229,8 @@ work, the divider's head models and a squared clock into the logic, and stay ope
 Review of the read path, the clock and the whole macro (F1 to F5)
 -----------------------------------------------------------------
 
-Read before any of it was built. F1 and F4 belong to the squared clock and the whole drawn macro,
-which later work builds; they stay open.
+Read before any of it was built. F1 belonged to the squared clock, built since; F4 belongs to the
+whole drawn macro, which later work builds, and stays open.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +242,9 @@ which later work builds; they stay open.
      - status
    * - F1
      - squaring clk on vdda would add about 43 uA (tt) to row 7's excursion and put sharp edges on the readout's supply
-     - the clock stays current-starved on vdda (unchanged); the Schmitt stage on vccd is not built yet. The fuse sense cells sit on vccd, so the read's current steps stay off vdda
-     - supply (row 7) with the Schmitt stage, still to be built
-     - open (signoff/pending, review_E2)
+     - the clock stays current-starved on vdda (unchanged) and is squared on vccd by ft_clk_schmitt at the logic's input. The fuse sense cells sit on vccd, so the read's current steps stay off vdda
+     - supply (row 7) with the Schmitt stage in the deck, at every corner
+     - handled: CI_F1
    * - F2
      - the applied code is state that nothing refreshed: a start with por_n held high could leave code 000000 until the next off
      - the links are read at wake, at every terminal count and on the restart after each pass; the code, lock and test-mode flag load as a read ends, so from the second interval on the part runs the fuse code
