@@ -40,14 +40,14 @@ cw_vc out vssa 30f
 
 * DC-only path that holds vc at vpre = vref + (vpre - vref) in .op; the control block sets
 * vdc_path from the divider's taps. R1 carries the amplifier offset current at DC, and 1 TOhm
-* would multiply it by 1T/R1 = 2.8e5 onto vc, so the path is a 1 TH inductor: a short in .op,
+* would multiply it by 1T/R1 = 1.4e5 (R1 7.0 MOhm at tt) onto vc, so the path is a 1 TH inductor: a short in .op,
 * open and noiseless at 100 Hz (6e14 Ohm).
 vdc_path out dc_mid {0.26*vdd}
 ldc_path dc_mid vx 1T
 
 * poly resistor noise check: one R1 segment alone, fed 1 nA
 ichk 0 rchk dc 1n ac 1
-xrchk rchk 0 0 sky130_fd_pr__res_high_po w=0.35 l=88.1
+xrchk rchk 0 0 sky130_fd_pr__res_high_po w=0.35 l=117
 
 .control
 * taps of the divider, then the operating point with vosc and the DC path set from them

@@ -450,3 +450,12 @@ Fix: the ring at 300 mV peak, where a plain inverter counted 2 extra rises at tt
 Cause: the squarer's output pfet at L = 0.15 um leaked 55 nA at ff_hot with clk held low, on
 vccd, which the standby row counts.
 Fix: L = 0.3 um and W = 1.26 um: 31 pA, with the output edge still at most 0.67 ns.
+
+## Amplifier benches left on the old R1
+Cause: the half-cell redesign raised R1's segments from 88.1 to 117 um in spice/ft_osc_core.spice,
+and benches/avg_rc.inc, the amplifier benches' copy of R1 and C1, kept 88.1 um. The first
+clean-clone CI run of 2d15cd2 failed in make unit: tests/test_avg_rc.py found the two lists apart
+(amp_loop and amp_noise had simulated the old R1).
+Fix: avg_rc.inc and amp_noise's one-segment check at 117 um. amp_loop at tt (signoff sim): phase
+margin 70.5 deg and DC gain 95.1 dB; amp_noise at tt 380 nV/rtHz.
+
