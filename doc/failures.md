@@ -459,3 +459,11 @@ clean-clone CI run of 2d15cd2 failed in make unit: tests/test_avg_rc.py found th
 Fix: avg_rc.inc and amp_noise's one-segment check at 117 um. amp_loop at tt (signoff sim): phase
 margin 70.5 deg and DC gain 95.1 dB; amp_noise at tt 380 nV/rtHz.
 
+## Planted divider fault left on the old schematic
+Cause: tests/faults/divider_top_short.patch still changed the old divider's line (R1[1:21]), so
+in the clean-clone CI run of 4b6a748 the patch did not apply and signoff's faults check failed
+(3 of 4 faults), although all 33 rows passed.
+Fix: the patch makes the same slip on the new divider (R1[1:31] entered at L = 107.3 in place of
+117.3). Run on its own (signoff run signoff/frame_timer.toml --only faults, stopped after the
+divider fault was judged): model_agreement_tt 4.99% against 1%, caught.
+
