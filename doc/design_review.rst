@@ -8,8 +8,8 @@ the whole drawn macro was reviewed before any of it was built. This page keeps, 
 finding, the failing case, the fix that the design carries and the run or test that shows it
 handled today, or that it is still open. In the tables of the first review, the second reading
 and the first built circuit, "CI run" is the clean-clone run of .ci/run of commit 8976590, which
-made their figures; the tables of E and F name their run, the clean-clone CI run of commit
-391d042 that the README's results table quotes. Where the design departs from the plan, the reason and the run that
+made their figures; the tables of E and F name their runs: the clean-clone CI run of commit
+391d042 and, where a row says so, that of commit 59cd148, which the README's results table quotes. Where the design departs from the plan, the reason and the run that
 showed it are in doc/design_review.md.
 
 Findings of the first review
@@ -204,12 +204,12 @@ work, the divider's head models and a squared clock into the logic.
      - row 2's temperature cancellation rests on the combined models' heads, which carry no temperature coefficient; with the discrete model's head coefficients the drift at -40 C is +3.4 to +3.5% at every corner
      - a divider whose bottom is 27% res_high_po heads (86 short segments and two of 53.4 um) and whose top is 18% timing film, the share at which the drift is about the same under both head models; alpha's sensitivity to the head coefficient 0.16, from 0.29; the trim range re-centred (12 fixed units, timing R 12 x 117 um)
      - make head-models (core_temp and core_supply at tt, ss_cold and ff_hot under the combined models and with the discrete model's head coefficients, and the divider alone under both: doc/head_models.md); core_temp in CI (combined models); make trim-extremes (doc/trim_extremes.md)
-     - handled: row 2 worst +1.480% under the combined models and +2.125% under the discrete head (ff_hot, 100 C), make head-models on the extracted core of fb12928; CI_ROW2
+     - handled: row 2 worst +1.480% under the combined models and +2.125% under the discrete head (ff_hot, 100 C), make head-models on the extracted core of fb12928; core_temp in the CI run of commit 59cd148 (combined models): +1.480% worst (ff_hot), +1.472% worst over the eight mismatch samples; the trim range keeps +10.31% and +8.00% margin (make trim-extremes on commit 1880b9c)
    * - E2
      - clk reaches the logic's clock buffer with a 12.1 ns rise and a 7.7 ns fall at tt, across from vdda/vssa to vccd/vssd; bounce on a slow edge could add a count and shorten an interval
      - ft_clk_schmitt: a six-transistor Schmitt and an output inverter on vccd between the core's clk and the logic's clock buffer; the flow's SDC takes the clock's input transition (0.67 ns) from its slowest edge
      - clk_edge (own rows clk_edge_ns on the drawn core's clk, and clk_bounce_errors with vccd/vssd ringing 300 mV against vssa on every clk edge) and clk_schmitt (own row clk_hysteresis), at every corner; flow (SDC)
-     - handled: CI_CLK
+     - handled: clk_edge_ns 0.533, 0.664 and 0.463 ns, clk_hysteresis 579, 619 and 582 mV and clk_bounce_errors 0 at tt, ss_cold and ff_hot, CI run of commit 59cd148; in the same bounce deck a plain inverter in the squarer's place counted 2 extra rises at tt and 3 at ff_hot (doc/failures.md); flow slack 0.239 ns with the SDC's 0.67 ns input transition, same run
    * - E3
      - test_short was read live by the terminal count: a one-cycle pulse from the host ended the interval at 2^4 cycles
      - the logic takes test_short into a flag only on the edge that ends a fuse read, and only while the lock link reads intact (short = test_short and not lock); a change between reads does nothing
@@ -244,7 +244,7 @@ whole drawn macro, which later work builds, and stays open.
      - squaring clk on vdda would add about 43 uA (tt) to row 7's excursion and put sharp edges on the readout's supply
      - the clock stays current-starved on vdda (unchanged) and is squared on vccd by ft_clk_schmitt at the logic's input. The fuse sense cells sit on vccd, so the read's current steps stay off vdda
      - supply (row 7) with the Schmitt stage in the deck, at every corner
-     - handled: CI_F1
+     - handled: row 7 69.5, 53.8 and 66.4 uA at tt, ss_cold and ff_hot, and row 4 10.86 uA at tt, with the squarer on vccd in the deck, CI run of commit 59cd148
    * - F2
      - the applied code is state that nothing refreshed: a start with por_n held high could leave code 000000 until the next off
      - the links are read at wake, at every terminal count and on the restart after each pass; the code, lock and test-mode flag load as a read ends, so from the second interval on the part runs the fuse code

@@ -54,74 +54,83 @@ a Schmitt stage on vccd squares it at the logic's input.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run`, that is `make demo` and then `make check`, on
-a clean clone with an empty HOME) of commit 391d042 on 2026-12-26, unless another run is named;
+a clean clone with an empty HOME) of commit 59cd148 on 2026-12-26, unless another run is named;
 doc/signoff_results.md holds that run's two tables as signoff wrote them, and doc/datasheet.md
-gives the macro's datasheet with its main curves from the same run. The oscillator core is drawn (layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png):
-its DRC is clean, its LVS matches, and every bench that holds the core simulates its extracted
-netlist (capacitance only). The fuse sense cells and the pin pull-downs are not drawn yet, so
-signoff marks the rows of the benches that hold them (frame, wakeup, standby, supply, fuse_read)
-"on the schematic"; the core in those benches is still the extracted one, marked "extracted core"
-below. The amplifier benches hold the amplifier with the divider, the bias and copies of the
+gives the macro's datasheet with its main curves from the same run. The oscillator core is drawn
+(layout/ft_osc_core.tcl, plot in doc/ft_osc_core.png): its DRC is clean, its LVS matches, and
+every bench that holds the core simulates its extracted netlist (capacitance only). The fuse sense
+cells, the pin pull-downs and the clock squarer are not drawn yet, so signoff marks the rows of
+the benches that hold them (frame, wakeup, standby, supply, fuse_read, clk_edge, clk_schmitt)
+"on the schematic"; the core in those benches is still the extracted one, marked "extracted
+core" below. The amplifier benches hold the amplifier with the divider, the bias and copies of the
 core's R1 and C1 devices, from their schematics. In the frame, wakeup, standby and supply benches
-the frame logic is its RTL, co-simulated in Verilator, and the seven sense cells read intact links
-at wake; the supply bench takes the logic's vccd current from its kit-cell netlist on
-transistors, clocked by the core's settled clock. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
--40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C, res and cap low).
+the frame logic is its RTL, co-simulated in Verilator, behind the clock squarer, and the seven
+sense cells read intact links at wake; the supply bench takes the logic's vccd current from its
+kit-cell netlist on transistors, clocked by the core's settled clock. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 100 C, res and cap low).
 
 | row | limit | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
-| 1 supply drift, 1.7 and 1.9 V against 1.8 V, code 32 | within 1% | -0.236% | ff_hot | extracted | core_supply |
-| 1 the same, 8 fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted | core_supply |
-| 2 temperature drift, -40 and 100 C against 27 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% | ff_hot | extracted | core_temp |
-| 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.274% | tt, sample 4 | extracted | core_temp |
-| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.258 Hz (8.258 to 8.672; margins +3.22%, +3.65%) | ff_hot, film 1.2, MIM nom, 1.9 V, 100 C | model | trim_model |
-| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.349% (-0.349 to +0.212%) | ff_hot, code 32 | model against extracted | trim_model |
-| 4 enabled current, both supplies and ibias, with the sense cells | at most 25 uA (tt) | 11.09 uA | tt | extracted core, kit-cell logic, sense cells | supply |
-| 5 disabled current: vdda, ibias and the seven sense cells (reset, and off from running by en, pd, por_n) | at most 300 nA | 9.75 nA | ff_hot | extracted core, sense cells | standby |
-| 6 wake-up, en to every period within 1%, the read at wake included | at most 500 us | 89.4 us | ff_hot | extracted core, RTL logic, sense cells | wakeup |
-| 7 vdda current excursion, 10 Ohm feed | at most 100 uA | 66.7 uA | tt | extracted core, RTL logic, sense cells | supply |
-| amplifier input noise at 100 Hz (stretch) | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
-| wrong Vsync decisions, wake-up and three frames, unburnt part with test_short high | 0 | 0 at every corner | | extracted core, RTL logic, sense cells | frame |
+| 1 supply drift, 1.7 and 1.9 V against 1.8 V, code 32 | within 1% | -0.227% | ff_hot | extracted | core_supply |
+| 1 the same, 8 fixed-seed mismatch samples | within 1% | -0.162% | tt, sample 4 | extracted | core_supply |
+| 2 temperature drift, -40 and 100 C against 27 C, code 32 | within 2.5% (stretch 1.5%) | +1.480% | ff_hot | extracted | core_temp |
+| 2 the same, 8 fixed-seed mismatch samples | within 2.5% | +1.472% | tt, sample 7 | extracted | core_temp |
+| 2 the same with the discrete model's res_high_po head coefficients (record, not CI) | within 2.5% | +2.125% | ff_hot | extracted | make head-models, commit fb12928 |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.206 Hz (8.206 to 8.638; margins +2.57%, +4.03%) | tt, film 1.0, MIM high, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | +0.541% (-0.374 to +0.541%) | tt, code 0 | model against extracted | trim_model |
+| 4 enabled current, both supplies and ibias, with the sense cells | at most 25 uA (tt) | 10.86 uA | tt | extracted core, kit-cell logic, sense cells, squarer | supply |
+| 5 disabled current: vdda, ibias and the seven sense cells (reset, and off from running by en, pd, por_n) | at most 300 nA | 9.78 nA | ff_hot | extracted core, sense cells, squarer | standby |
+| 6 wake-up, en to every period within 1%, the read at wake included | at most 500 us | 150.6 us | ss_cold | extracted core, RTL logic, sense cells, squarer | wakeup |
+| 7 vdda current excursion, 10 Ohm feed | at most 100 uA | 69.5 uA | tt | extracted core, RTL logic, sense cells, squarer | supply |
+| amplifier input noise at 100 Hz (stretch) | at most 1000 nV/rtHz | 413 nV/rtHz | ff_hot | schematic | amp_noise |
+| wrong Vsync decisions, wake-up and three frames, unburnt part with test_short high | 0 | 0 at every corner | | extracted core, RTL logic, sense cells, squarer | frame |
 | averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
 | logic bench failures (reset, power-up from random states, tick spacing, widths, decision edge, off toggles, fuse patterns, test_short toggles, off during a read) | 0 | 0, on the RTL and the Yosys netlist | | model with the logic | logic |
 | flow slack, setup, hold, recovery and removal, 5% derate | at least 0 ns | 0.239 ns (hold) | fast Liberty corner | routed netlist | flow |
 | flow violations (routing, antenna, unrouted, placement) | 0 | 0 | | routed layout | flow |
+| own: clk squarer's output edge, 10 to 90%, into clkbuf_4 | at most 1.5 ns | 0.664 ns | ss_cold | extracted core's clk, squarer | clk_edge |
+| own: clk squarer's hysteresis | at least 250 mV | 579 mV | tt | squarer | clk_schmitt |
+| own: extra clk_buf rises with vccd/vssd ringing 300 mV against vssa | 0 | 0 at every corner | | extracted core's clk, squarer, clkbuf_4 | clk_edge |
 | own: fuse read errors (six cases: locked part with pins and test_short, open links, unlocked part with pins and with test_short, off during a read) | 0 | 0 at every corner | | sense cells, RTL logic | fuse_read |
 | own: sense trip resistance | 2 to 5 kOhm | 2.86 to 3.50 kOhm | ff_hot, ss_cold | schematic | fuse_read |
 | own: the same, 8 fixed-seed mismatch samples | 2 to 5 kOhm | 2.75 to 3.50 kOhm | tt, samples 1 and 6 | schematic | fuse_read |
 | own: sense read current, one cell | at most 20 uA | 13.2 uA | ff_hot | schematic | fuse_read |
 | own: sense current outside a read, one cell | at most 1 nA | 0.164 nA | ff_hot | schematic | fuse_read |
 | own: a blown link's pin during the read | at most 300 mV | 71.5 mV | ff_hot | schematic | fuse_read |
-| own: smallest period step for one added trim bit, all 64 codes | at least 0.01% | +0.909% | ff_hot | model | trim_model |
+| own: smallest period step for one added trim bit, all 64 codes | at least 0.01% | +1.014% | ff_hot | model | trim_model |
 | own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
-| own: drop across the vosc mux over each ramp | at most 1 mV | 0.168 mV | ff_hot | extracted (both configurations) | mux_drop |
-| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted core | wakeup |
-| own: overshoot after release, of the step | at most 20% | 9.8% | tt | extracted core | wakeup |
-| own: error decay per clk cycle after release | at most 0.9 | 0.783 | ss_cold | extracted core | wakeup |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.170 mV | ff_hot | extracted (both configurations) | mux_drop |
+| own: vc's step at preset release | within 10 mV | +8.1 mV | ff_hot | extracted core | wakeup |
+| own: overshoot after release, of the step | at most 20% | 0.07% | tt | extracted core | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.797 | ss_cold | extracted core | wakeup |
 | own: logic bench on the flow's routed netlist | 0 | 0 | | routed netlist | flow |
-| own: model against the drawn core at tt alone (the divider fault's row) | within 1% | +0.212% | tt | model against extracted | trim_model |
-| drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
+| own: model against the drawn core at tt alone (the divider fault's row) | within 1% | +0.541% | tt | model against extracted | trim_model |
+| drawn core: DRC errors, LVS | 0, match | 0, match; 167,580 um2 | | layout | signoff/ft_osc_core.toml |
 
-Other figures, at tt on the extracted core unless named: period 4.217 us at code 0, 8.050 us at
-code 32 and 11.712 us at code 63; the production trim search on the model, on the pins of an
-unburnt part, picks code 24 for the nominal part at tt (8.5715 Hz read on tick_out), and codes 7
-to 59 over row 3's grid and the three corners (doc/datasheet.md). A trim pin held high draws
-0.92 to 0.99 uA through its pull-down, and the seven sense cells draw 0.25 to 1.1 nA together
-while the macro runs (supply, its core deck). The trim range covers row 3's grid with +22.9%
-margin at its slow end and +9.2% at its fast end after drift and a trim step (+20.9% and +6.0%
-with the rows' full drift), from `make trim-extremes` (doc/trim_extremes.md, commit 76f224b). At
-the crossings of the ranges (`make crossings`, doc/crossings.md, commit 5af9d8e, before the read
-path) every row holds except vc's step at preset release, which reaches -17.5 and +13.4 mV at six
-of the eight crossings (open in signoff/pending after three recorded attempts); the wakeup bench
-alone was run again at the four supply splits with the read path (doc/datasheet.md, "Limits of
-this sign-off"). CI took 1838 s of wall time on 8 cores, 38 s over its 30-minute budget, and
-172.5 ngspice CPU-minutes against an aim of 150 (supply 36.0, frame 34.6 with the demo's run,
-core_temp 26.1, core_supply 23.1, trim_model 18.3, wakeup 17.5), as .ci/run printed on the clean
-clone of commit 391d042 with an empty HOME. Every planted fault was caught in that run:
-integrator_polarity by function_tt (10 wrong decisions), logic_open_not_cleared_bench by
-logic_bench (1474 failures), divider_top_short by model_agreement_tt (+3.12%),
-fuse_ref_link_swapped by fuse_read_errors (12 at every corner), and the layout fault
-amp_pair_half_miswired by LVS.
+Other figures, at tt on the extracted core unless named: period 3.980 us at code 0, 9.021 us at
+code 32 and 13.827 us at code 63; the production trim search on the model, on the pins of an
+unburnt part, picks code 20 for the nominal part at tt (8.4963 Hz read on tick_out), and codes 2
+to 61 over row 3's grid and the three corners (doc/datasheet.md). A trim pin held high draws
+0.92 to 0.99 uA through its pull-down, and the seven sense cells draw 0.24 to 1.1 nA together
+while the macro runs (supply, its core deck). Row 2 under the kit's discrete res_high_po head
+model, whose heads carry a temperature coefficient that the combined models leave out, is
++1.967/+2.101% (tt), +2.031/+2.046% (ss_cold) and +1.987/+2.125% (ff_hot) at -40/100 C, and alpha's
+sensitivity to the head coefficient is 0.16 (0.29 before the divider's redesign), from
+`make head-models` on commit fb12928 (doc/head_models.md): row 2 holds under both of the kit's
+descriptions, the stretch row's 1.5% under the combined models only. The trim range covers row
+3's grid with +10.31% margin at its slow end and +8.00% at its fast end after drift and a trim
+step (+9.10% and +4.82% with the rows' full drift), from `make trim-extremes` on commit 1880b9c
+(doc/trim_extremes.md). At the crossings of the ranges (`make crossings` on commit 366515f,
+doc/crossings.md) every row holds except vc's step at preset release (+13.6, +28.8 and -10.6 mV at
+four of the eight crossings) and, at two more, its overshoot read against a -0.33 mV step
+(1134% and 1157%); both are open in signoff/pending after four recorded attempts. CI took 1946 s
+of wall time on 8 cores, 146 s over its 30-minute budget, and 173.8 ngspice CPU-minutes against an
+aim of 150 (core_temp 34.0, supply 31.3, core_supply 29.5, frame 27.2 with the demo's run,
+trim_model 21.7, wakeup 12.7), as .ci/run printed on the clean clone of commit 59cd148 with an
+empty HOME. Every planted fault was caught in that run: integrator_polarity by function_tt (10
+wrong decisions), logic_open_not_cleared_bench by logic_bench (1484 failures), divider_top_short
+by model_agreement_tt (+4.99%), fuse_ref_link_swapped by fuse_read_errors (12 at every corner),
+and the layout fault amp_pair_half_miswired by LVS.
 
 Rows not met yet, and parts of the specification not built yet, are listed in `signoff/pending`,
 which `make check` prints.

@@ -7,7 +7,7 @@ on-chip RC relaxation oscillator with voltage averaging feedback, which the host
 Switching the macro off blocks every Vsync, and the trim code comes from chip fuse links that a
 pin can only add to, so no input can raise the frame rate.
 
-Every figure on this page comes from the CI run of commit 391d042 (`.ci/run` on a clean clone with an
+Every figure on this page comes from the CI run of commit 59cd148 (`.ci/run` on a clean clone with an
 empty HOME, on 2026-12-26), unless another run is named. Each row says whether its figure comes from
 the model (model/ft_osc_model.sv with the parameters that the trim_model bench fits at the corner),
 from schematics, or from the drawn oscillator core as extracted by Magic (capacitance only).
@@ -84,7 +84,7 @@ and open.
 
 | quantity | range | note |
 |---|---|---|
-| vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (doc/crossings.md, before the read path; the wakeup bench again with it, see the limits of this sign-off) |
+| vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (make crossings on commit 366515f, doc/crossings.md) |
 | junction temperature | -40 to 100 C | |
 | ibias | 1 uA into the pin | the benches feed it from a pfet mirror off vdda (benches/bias_source.inc), so the pin never rises above the supply |
 | Vsync width | at least 1 us | longer pulses, up to several intervals, pass or are blocked whole |
@@ -116,43 +116,48 @@ res and cap low). "Worst" is the figure nearest its limit over the corners (and 
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
-| 1 period change over 1.7 to 1.9 V against 1.8 V, code 32 | within 1% | -0.236% (range -0.236 to +0.161%) | ff_hot, 1.7 V | extracted core | core_supply |
-| 1 the same, eight fixed-seed mismatch samples | within 1% | -0.180% | tt, sample 5 | extracted core | core_supply |
-| 2 period change from 27 C to -40 C and to 100 C, code 32 | within 2.5% (stretch 1.5%) | +1.279% (range -0.320 to +1.279%) | ff_hot, 100 C | extracted core | core_temp |
-| 2 the same, eight fixed-seed mismatch samples | within 2.5% | +1.274% | tt, sample 4 | extracted core | core_temp |
-| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.258 Hz (range 8.258 to 8.672 Hz; margins +3.22% and +3.65%) | ff_hot, film 1.2, MIM nominal, 1.9 V, 100 C | model | trim_model |
-| model period against the drawn core, codes 0, 32 and 63 | within 1% | -0.349% (range -0.349 to +0.212%) | ff_hot, code 32 | model against extracted core | trim_model |
-| 4 enabled current, vdda and vccd together, with ibias and the sense cells | at most 25 uA (tt) | 11.09 uA | tt | extracted core, kit-cell logic on transistors, sense cells | supply |
-| 5 disabled current: vdda, ibias and the seven sense cells (reset; off from running by en, pd and por_n) | at most 300 nA | 9.75 nA | ff_hot | extracted core, sense cells | standby |
-| 6 wake-up: en to every period within 1% of settled, the read at wake included | at most 500 us | 89.4 us | ff_hot | extracted core with the logic's RTL and the sense cells | wakeup |
-| 7 vdda current excursion from its average, 10 Ohm feed, settled cycles | at most 100 uA | 66.7 uA | tt | extracted core, logic's RTL, sense cells | supply |
-| stretch: amplifier input noise at 100 Hz, .noise | at most 1000 nV/rtHz | 371 nV/rtHz | ff_hot | schematic | amp_noise |
-| wrong Vsync decisions, wake-up and three frames, whole macro, unburnt part with test_short high (function_tt, function) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core with the logic's RTL and the sense cells | frame |
+| 1 period change over 1.7 to 1.9 V against 1.8 V, code 32 | within 1% | -0.227% (range -0.227 to +0.153%) | ff_hot, 1.7 V | extracted core | core_supply |
+| 1 the same, eight fixed-seed mismatch samples | within 1% | -0.162% | tt, sample 4 | extracted core | core_supply |
+| 2 period change from 27 C to -40 C and to 100 C, code 32 | within 2.5% (stretch 1.5%) | +1.480% (range -0.135 to +1.480%) | ff_hot, 100 C | extracted core | core_temp |
+| 2 the same, eight fixed-seed mismatch samples | within 2.5% | +1.472% | tt, sample 7 | extracted core | core_temp |
+| 2 the same with the discrete model's res_high_po head coefficients (a record outside CI: make head-models on commit fb12928, doc/head_models.md) | within 2.5% | +2.125% (range +1.967 to +2.125%) | ff_hot, 100 C | extracted core | core_temp on a copy of the kit's models |
+| 3 frame limit after trim over the grid, 1.7 to 1.9 V, -40 to 100 C | 8.0 to 9.0 Hz | 8.206 Hz (range 8.206 to 8.638 Hz; margins +2.57% and +4.03%) | tt, film 1.0, MIM high, 1.9 V, 100 C | model | trim_model |
+| model period against the drawn core, codes 0, 32 and 63 | within 1% | +0.541% (range -0.374 to +0.541%) | tt, code 0 | model against extracted core | trim_model |
+| 4 enabled current, vdda and vccd together, with ibias, the sense cells and the clock squarer | at most 25 uA (tt) | 10.86 uA | tt | extracted core, kit-cell logic on transistors, sense cells, squarer | supply |
+| 5 disabled current: vdda, ibias and the seven sense cells (reset; off from running by en, pd and por_n) | at most 300 nA | 9.78 nA | ff_hot | extracted core, sense cells, squarer | standby |
+| 6 wake-up: en to every period within 1% of settled, the read at wake included | at most 500 us | 150.6 us | ss_cold | extracted core with the logic's RTL, the sense cells and the squarer | wakeup |
+| 7 vdda current excursion from its average, 10 Ohm feed, settled cycles | at most 100 uA | 69.5 uA | tt | extracted core, logic's RTL, sense cells, squarer | supply |
+| stretch: amplifier input noise at 100 Hz, .noise | at most 1000 nV/rtHz | 413 nV/rtHz | ff_hot | schematic | amp_noise |
+| wrong Vsync decisions, wake-up and three frames, whole macro, unburnt part with test_short high (function_tt, function) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core with the logic's RTL, the sense cells and the squarer | frame |
 | averaging loop phase margin (amp_stability) | at least 45 deg | 63.8 deg | ff_hot | schematic | amp_loop |
-| logic bench failures, RTL and Yosys netlist (logic_bench) | 0 | 0 of 1,934,610 checks (RTL) and of 1,957,066 (Yosys netlist) | | model with the logic | logic |
+| logic bench failures, RTL and Yosys netlist (logic_bench) | 0 | 0 of 1,934,579 checks (RTL) and of 1,956,996 (Yosys netlist) | | model with the logic | logic |
 | flow: worst setup, hold, recovery and removal slack, 5% derate (flow_slack) | at least 0 ns | 0.239 ns (hold) | fast Liberty corner | routed netlist | flow |
 | flow: routing, antenna, unrouted and placement violations (flow_violations) | 0 | 0 | | routed layout | flow |
+| own: clk squarer's output edge, 10 to 90%, into the kit clkbuf_4 and 20 fF (clk_edge_ns) | at most 1.5 ns | 0.664 ns (range 0.463 to 0.664 ns) | ss_cold | extracted core's clk, squarer | clk_edge |
+| own: clk squarer's hysteresis (clk_hysteresis) | at least 250 mV | 579 mV (range 579 to 619 mV) | tt | squarer | clk_schmitt |
+| own: extra or missing clk_buf rises, vccd/vssd ringing 300 mV against vssa on every clk edge (clk_bounce_errors) | 0 | 0 at tt, ss_cold and ff_hot | | extracted core's clk, squarer, clkbuf_4 | clk_edge |
 | own: fuse read errors, six cases (fuse_read_errors) | 0 | 0 at tt, ss_cold and ff_hot | | sense cells with the logic's RTL | fuse_read |
 | own: sense trip resistance (fuse_trip) | 2 to 5 kOhm | 2.86 kOhm (range 2.86 to 3.50) | ff_hot | schematic | fuse_read |
 | own: the same, eight fixed-seed mismatch samples (fuse_trip_mismatch) | 2 to 5 kOhm | 2.75 kOhm (range 2.75 to 3.50) | tt, sample 1 | schematic | fuse_read |
 | own: read current of one sense cell (fuse_read_current) | at most 20 uA | 13.2 uA | ff_hot | schematic | fuse_read |
 | own: current of one sense cell outside a read (fuse_off_current) | at most 1 nA | 0.164 nA | ff_hot | schematic | fuse_read |
 | own: a blown link's pin during the read (fuse_pin_voltage) | at most 300 mV | 71.5 mV | ff_hot | schematic | fuse_read |
-| own: smallest period step for one added trim bit, all 64 codes (trim_bit_step) | at least 0.01% | +0.909% | ff_hot, code 62 with bit 0 | model | trim_model |
+| own: smallest period step for one added trim bit, all 64 codes (trim_bit_step) | at least 0.01% | +1.014% | ff_hot, code 62 with bit 0 | model | trim_model |
 | own: amplifier DC gain | at least 70 dB | 93.0 dB | ff_hot | schematic | amp_loop |
-| own: drop across the vosc mux over each ramp | at most 1 mV | 0.168 mV | ff_hot | extracted core | mux_drop |
-| own: vc's step at preset release | within 10 mV | -7.9 mV | ss_cold | extracted core | wakeup |
-| own: overshoot after release, of the step | at most 20% | 9.8% | tt | extracted core | wakeup |
-| own: error decay per clk cycle after release | at most 0.9 | 0.783 | ss_cold | extracted core | wakeup |
+| own: drop across the vosc mux over each ramp | at most 1 mV | 0.170 mV | ff_hot | extracted core | mux_drop |
+| own: vc's step at preset release | within 10 mV | +8.1 mV | ff_hot | extracted core | wakeup |
+| own: overshoot after release, of the step | at most 20% | 0.07% | tt | extracted core | wakeup |
+| own: error decay per clk cycle after release | at most 0.9 | 0.797 | ss_cold | extracted core | wakeup |
 | own: logic bench on the routed netlist (flow_netlist_logic) | 0 | 0 | | routed netlist with the model | flow |
-| own: model against the drawn core at tt alone (model_agreement_tt) | within 1% | +0.212% | tt | model against extracted core | trim_model |
-| drawn core: DRC errors, LVS | 0, match | 0, match; 162,930 um2 | | layout | signoff/ft_osc_core.toml |
+| own: model against the drawn core at tt alone (model_agreement_tt) | within 1% | +0.541% | tt | model against extracted core | trim_model |
+| drawn core: DRC errors, LVS | 0, match | 0, match; 167,580 um2 | | layout | signoff/ft_osc_core.toml |
 
 signoff marks the trim_model rows "met on the schematic", since that bench also simulates the
 divider, the timing chain and the bias from their schematics at DC (the model's alpha, R and R1);
 its ramps and its agreement runs are the drawn core's extracted netlist. It marks the rows of the
 frame, wakeup, standby and supply benches the same way, because they hold the fuse sense cells
-from their schematic; the core in them is the extracted one. The recovery margin of the pass
+and the clock squarer from their schematics, and the clk_edge and clk_schmitt rows, which hold
+the squarer; the core in them is the extracted one. The recovery margin of the pass
 flop (review R3) is 1.853 ns at the fast corner and 5.130 ns at the slow corner (flow bench).
 
 ## Trim over row 3's grid
@@ -162,26 +167,26 @@ the kit's nominal; MIM low, nominal and high; heads, res_generic_po and transist
 values) is trimmed on the model at 27 C and 1.8 V by the production search, and its frame limit is
 then read at the chosen code over 1.7, 1.8 and 1.9 V and -40, -5, 27, 63 and 100 C, as one over the
 time between two passes of a Vsync stream, on the pins of an unburnt part. Run: CI run of commit
-391d042, trim_model bench.
+59cd148, trim_model bench.
 
 | film | MIM | tt: code, tick_out reading, limit (Hz) | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 0.8 | low | 52, 8.490, 8.398 to 8.516 | 59, 8.541, 8.474 to 8.558 | 46, 8.561, 8.442 to 8.601 |
-| 0.8 | nom | 40, 8.575, 8.483 to 8.601 | 46, 8.598, 8.532 to 8.615 | 36, 8.507, 8.389 to 8.546 |
-| 0.8 | high | 31, 8.562, 8.471 to 8.588 | 37, 8.498, 8.433 to 8.515 | 27, 8.572, 8.454 to 8.611 |
-| 1.0 | low | 33, 8.549, 8.430 to 8.592 | 38, 8.597, 8.504 to 8.624 | 29, 8.486, 8.342 to 8.549 |
-| 1.0 | nom | 24, 8.572, 8.453 to 8.614 | 29, 8.525, 8.432 to 8.552 | 21, 8.518, 8.374 to 8.581 |
-| 1.0 | high | 18, 8.485, 8.367 to 8.527 | 22, 8.470, 8.378 to 8.496 | 15, 8.524, 8.380 to 8.587 |
-| 1.2 | low | 21, 8.478, 8.338 to 8.539 | 25, 8.519, 8.405 to 8.558 | 17, 8.589, 8.423 to 8.671 |
-| 1.2 | nom | 14, 8.573, 8.433 to 8.635 | 18, 8.488, 8.374 to 8.526 | 12, 8.421, 8.258 to 8.501 |
-| 1.2 | high | 9, 8.550, 8.411 to 8.611 | 12, 8.541, 8.428 to 8.579 | 7, 8.491, 8.328 to 8.572 |
+| 0.8 | low | 48, 8.537, 8.423 to 8.561 | 61, 8.558, 8.466 to 8.575 | 38, 8.512, 8.378 to 8.544 |
+| 0.8 | nom | 39, 8.520, 8.407 to 8.544 | 50, 8.511, 8.420 to 8.527 | 30, 8.478, 8.345 to 8.510 |
+| 0.8 | high | 31, 8.534, 8.422 to 8.558 | 41, 8.505, 8.415 to 8.521 | 24, 8.430, 8.298 to 8.461 |
+| 1.0 | low | 26, 8.512, 8.380 to 8.545 | 35, 8.592, 8.479 to 8.616 | 19, 8.499, 8.346 to 8.542 |
+| 1.0 | nom | 20, 8.496, 8.365 to 8.530 | 28, 8.437, 8.327 to 8.461 | 14, 8.521, 8.368 to 8.564 |
+| 1.0 | high | 16, 8.335, 8.206 to 8.368 | 22, 8.463, 8.353 to 8.487 | 10, 8.560, 8.407 to 8.603 |
+| 1.2 | low | 13, 8.556, 8.409 to 8.598 | 20, 8.458, 8.331 to 8.489 | 8, 8.473, 8.307 to 8.530 |
+| 1.2 | nom | 9, 8.565, 8.417 to 8.606 | 15, 8.492, 8.366 to 8.524 | 5, 8.432, 8.267 to 8.489 |
+| 1.2 | high | 6, 8.518, 8.372 to 8.559 | 11, 8.495, 8.369 to 8.527 | 2, 8.580, 8.412 to 8.638 |
 
 The limit at each point is lowest at 1.9 V and 100 C. Over the whole grid and the three corners it runs
-from 8.258 to 8.672 Hz, margins +3.22% and +3.65% against row 3's 8.0 and 9.0 Hz.
+from 8.206 to 8.638 Hz, margins +2.57% and +4.03% against row 3's 8.0 and 9.0 Hz.
 
 ## Main curves
 
-Drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run of commit 391d042;
+Drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of the CI run of commit 59cd148;
 each plot names that run.
 
 ![period against trim code](plots/period_code.png)
@@ -197,8 +202,8 @@ with the limits of rows 1 and 2.
 ![wake-up](plots/wakeup.png)
 
 Each clk period after en against the settled period at each corner, extracted core with the logic
-and the sense cells, with the 1% band of row 6. The first three periods run at code 63 (about 45%
-long) while the fuse links are read; the code of the pins (32) applies from the fourth.
+and the sense cells, with the 1% band of row 6. The first three periods run at code 63 (about 52 to
+56% long) while the fuse links are read; the code of the pins (32) applies from the fourth.
 
 ![frame limit over the grid](plots/frame_limit.png)
 
@@ -215,7 +220,7 @@ same CI run (signoff/ft_osc_core.toml).
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
 this clocked circuit is not simulated. The one noise figure is the averaging amplifier's input
 noise at 100 Hz from .noise on its schematic (amp_noise bench), at the amplifier's DC operating
-point with the loop closed through R1 and C1 and the divider's own noise counted: 341, 305 and 371 nV/rtHz at tt, ss_cold and ff_hot, against the stretch limit of 1000 nV/rtHz. It is an
+point with the loop closed through R1 and C1 and the divider's own noise counted: 380, 342 and 413 nV/rtHz at tt, ss_cold and ff_hot, against the stretch limit of 1000 nV/rtHz. It is an
 estimate of the loop's low-frequency error, not a jitter figure.
 
 Estimate of its effect on the frame limit, worked by hand from that figure and not simulated:
@@ -243,29 +248,33 @@ settling after the preset release, noise and mismatch.
 
 ## Limits of this sign-off
 
-- Open (signoff/pending): vc's step at preset release, met at tt, ss_cold and ff_hot (-7.9 mV worst), misses its own 10 mV limit at six of the eight crossings of the ranges (-17.5 and +13.4 mV, doc/crossings.md, commit 5af9d8e) after three recorded attempts (doc/failures.md). Row 6, whose settling includes that step, is met at every crossing of that record (91.7 us at worst, against 500 us) and at the corners with the read path (89.4 us at worst).
+- Open (signoff/pending): vc's step at preset release, met at tt, ss_cold and ff_hot (+8.1 mV worst), misses its own 10 mV limit at four of the eight crossings of the ranges (+13.6, +28.8 and -10.6 mV), and its overshoot, read against a step of -0.33 mV, misses its own 20% at two more (1134% and 1157% of that step, an excursion of about 3.8 mV), after four recorded attempts (make crossings on commit 366515f, doc/crossings.md; doc/failures.md). Row 6, whose settling includes that step, is met at every crossing and at the corners (150.6 us at worst, at ss_cold, against 500 us).
+- Row 2 is judged in CI under the kit's combined models, whose res_high_po heads carry no
+  temperature coefficient. Under the discrete model's head coefficients it is +2.125% at worst,
+  within 2.5% at every corner but over the stretch row's 1.5% (make head-models on commit
+  fb12928, doc/head_models.md, a record outside CI).
 - The frame and wakeup benches co-simulate the RTL of frame_logic with the core on transistors;
   the synthesised and the routed kit-cell netlists run the logic bench's cases in Icarus, and the
   supply bench simulates the synthesised netlist on transistors on the core's settled clock.
 - Row 3 is the model's, as the specification asks; the model agrees with the drawn core within
-  -0.349 to +0.212% at codes 0, 32 and 63 at each corner, and the trim range at the grid's two extremes was also run
-  on the drawn core itself (`make trim-extremes`, doc/trim_extremes.md, commit 76f224b).
+  -0.374 to +0.541% at codes 0, 32 and 63 at each corner, and the trim range at the grid's two
+  extremes was also run on the drawn core itself (`make trim-extremes` on commit 1880b9c,
+  doc/trim_extremes.md: +10.31% and +8.00% margin after drift and a trim step).
 - Mismatch is simulated for rows 1 and 2 and for the sense cell's trip (eight fixed-seed samples
   at tt each).
-- The fuse sense cells and the pin pull-downs are simulated from their schematic and are not
-  drawn, so signoff marks every row whose bench holds them "on the schematic", although the
-  oscillator core in those benches is the drawn core as extracted.
+- The fuse sense cells, the pin pull-downs and the clock squarer are simulated from their
+  schematics and are not drawn, so signoff marks every row whose bench holds them "on the
+  schematic", although the oscillator core in those benches is the drawn core as extracted.
 - The fuse links are the chip's, and the kit has no fuse model: the benches write them as
   resistors at the bounds (1 kOhm intact, 10 kOhm blown) and as open.
 - The sense cell's read current is largest at ff, -40 C and 1.9 V, a crossing that the three
   corners do not run: 18.3 uA there in a block deck of the cell, against 20 uA.
-- The crossings record (doc/crossings.md) predates the read path. Since then only the wakeup
-  bench was run at the four supply splits (vdda 1.9 V with vccd 1.7 V and the reverse, at ss and
-  -40 C and at ff and 100 C; signoff sim crossings/crossings.toml wakeup, commit 233080c's
-  circuit). The code crosses from vccd to the half-cells' switches whole: with vccd moved to 1.9 V
-  at ss_cold and to 1.7 V at ff_hot, the settled period at code 32 equals that with both supplies
-  equal (9.689 and 6.460 us). Wake-up takes at most 131 us there, and vc's step at release misses
-  its 10 mV at two of the four splits (-17.5 and +11.7 mV), as listed in signoff/pending.
-- Review findings E1 (the divider's temperature cancellation under the kit's other head model),
-  E2 and F1 (a squared clock into the logic) and F4 (the whole macro drawn) are open
+- At the four supply splits (vdda 1.9 V with vccd 1.7 V and the reverse, at ss and -40 C and at
+  ff and 100 C; make crossings on commit 366515f) the code crosses from vccd to the half-cells'
+  switches whole and the squarer passes clk: the settled period at code 32 equals that with both
+  supplies equal within 0.01% (10.645 us at ss_cold with vccd 1.9 V, 7.324 us at ff_hot with
+  vccd 1.7 V), every frame decision is right and the macro draws at most 27.2 nA off.
+- The clock squarer's bounce row rings vccd/vssd against vssa in a short deck with the extracted
+  core's clk; ground bounce of the chip around the macro is the integrator's to bound.
+- Review finding F4 (the whole macro drawn, with separate grounds in its LVS) is open
   (doc/design_review.rst, signoff/pending).

@@ -95,8 +95,11 @@ and the run that showed it.
 - The logic's planted fault (tests/faults/logic_open_not_cleared.patch) is judged on the logic
   bench alone. The frame bench catches it too (function_tt, 2 wrong decisions in the CI run of
   commit 1a79569), but that second whole frame run at tt cost CI about 6 minutes of wall time.
-- CI's budget: the clean-clone run of commit 391d042 took 1838 s of wall time on 8 cores, 38 s
-  over 30 minutes, and 172.5 ngspice CPU-minutes against an aim of 150. The core decks run 23%
-  cheaper than before (doc/failures.md); the read path added seven sense cells to the frame,
-  wakeup, standby and supply benches, whose CPU time rose by about half, and `make demo` now runs
-  one frame bench at tt before `make check`.
+- CI's budget: the clean-clone run of commit 59cd148 took 1946 s of wall time on 8 cores, 146 s
+  over 30 minutes, and 173.8 ngspice CPU-minutes against an aim of 150 (that of 391d042: 1838 s
+  and 172.5). The clock squarer's rows added under a minute of CPU (clk_edge 52.9 s, clk_schmitt
+  4.9 s over three corners). With the redesigned core the core decks rose by about 30%
+  (core_temp 26.1 to 34.0 CPU-minutes, core_supply 23.1 to 29.5), and frame and supply fell
+  (34.6 to 27.2, 36.0 to 31.3); its periods are 12% longer at code 32 (9.02 against 8.05 us at
+  tt) and its divider has more segments, and how the rise splits between the two was not run.
+  The core decks' cost was cut once (doc/failures.md); the budget stays over.
