@@ -97,6 +97,10 @@ datasheet-plots:
 flow:
 	bash scripts/flow.sh build/flow
 
+# The commit that a record's runs are made on, as the record names it: a shell expression for the
+# recipes of the records below (changes outside doc/ mark it 'with uncommitted changes')
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
+
 # settled core periods at the two extremes of the trim range, two ngspice runs at a time
 .PHONY: trim-extremes
 TRIM_JOBS ?= 2
@@ -104,7 +108,7 @@ trim-extremes: netlist layout
 	signoff extract signoff/ft_osc_core.toml
 	python3 scripts/trim_extremes.py --self-test
 	python3 scripts/trim_extremes.py --core extracted --jobs $(TRIM_JOBS) --out build/trim_extremes --report doc/trim_extremes.md \
-	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')"
+	  --commit "$(RUN_COMMIT)"
 
 # The model's parameters at tt, which the logic bench reads (generated: the trim_model bench's fit)
 model-params: netlist logic layout
@@ -144,7 +148,7 @@ crossings: netlist logic layout
 	  'b=$${1%%:*}; c=$${1#*:}; d=build/crossings/$$b.$$c; mkdir -p $$d; \
 	   signoff sim crossings/crossings.toml $$b --corner $$c --samples 0 --out $$d/sim > $$d/out.txt 2>&1; \
 	   echo $$? > $$d/rc' _ {}
-	CROSS_COMMIT=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes') \
+	CROSS_COMMIT=$(RUN_COMMIT) \
 	  python3 scripts/crossings_doc.py build/crossings $(CROSS_RUNS) > doc/crossings.md
 	@sed -n '/^## Runs that ended/,$$p' doc/crossings.md
 
@@ -156,7 +160,7 @@ HEAD_JOBS ?= 2
 head-models: netlist layout
 	python3 scripts/head_models.py --self-test
 	python3 scripts/head_models.py --jobs $(HEAD_JOBS) --out build/head_models --report doc/head_models.md \
-	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')"
+	  --commit "$(RUN_COMMIT)"
 
 clean:
 	rm -rf build/xschem build/logic build/signoff build/layout
