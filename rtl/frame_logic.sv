@@ -8,11 +8,13 @@
 // The trim code comes from the fuse links. We read them at wake and again each time the divider
 // restarts, at its terminal count or after a pass: fuse_rd is high for three clk periods, and
 // the code, the lock and the test-mode flag load on the edge that ends the read. Until the
-// first read ends the code is 63 (the lowest limit) and the part counts as locked, so a part
-// started without a reset runs its fuse code from its second interval on. The trim pins are ORed
-// into the fuse code, so a host can only add capacitance, and test_short is honoured only while
-// the lock link reads intact, taken as a read ends. Off during a read leaves code 63 and locked,
-// and the next wake reads again.
+// first read ends the code is 63 (the lowest limit) and the part counts as locked, so this logic,
+// started without a reset on a running clk, runs its fuse code from its second interval on. The
+// core needs the preset to start: a start without a reset can leave preset_count at 11 or more,
+// preset low and no clk, so the macro is held off until vdda and vccd are up. The trim pins are
+// ORed into the fuse code, so a host can only add capacitance, and test_short is honoured only
+// while the lock link reads intact, taken as a read ends. Off during a read leaves code 63 and
+// locked, and the next wake reads again.
 
 module frame_logic (
     input  logic clk,

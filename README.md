@@ -200,9 +200,12 @@ first Vsync passes only a full interval later.
 From wake the applied code is 63 (the lowest limit) and `locked` is 1 until the first read of
 the links ends, three clk periods later; the preset then runs eight more periods on the final
 code. The links are read again at every terminal count and on the restart after every pass, so
-a part started without a reset, or upset, runs its fuse code from its second interval on. The
-applied code is the fuse code OR the pins at all times: a host that drives a pin high lowers the
-limit (a mode for slower video), and a pin left open reads 0.
+an upset part runs its fuse code from its second interval on. The core starts only through the
+preset, so hold the macro off (por_n = 0, en = 0 or pd = 1) until vdda and vccd are up. A power-up
+with the macro on can leave the preset count at 11 or more, and the core then gives no clk, so
+every Vsync stays blocked until the next off. The applied code is the fuse code OR the pins at all
+times: a host that drives a pin high lowers the limit (a mode for slower video), and a pin left
+open reads 0.
 
 Production trim runs on an unburnt part (every link intact, so the fuse code is 000000 and the
 part unlocked): `vsync_in` held low, the code searched on t0 to t5 while `tick_out` is timed (it

@@ -66,7 +66,7 @@ The applied code is the fuse code OR the trim pins, so a pin can only add capaci
 | ibias | input, current sink | vdda | left, met3, y 758.33 | 1 uA reference current into the macro; cut off while off |
 | en | input | vccd | top, met2, x 29.45 | enable; 0 turns the macro off |
 | pd | input | vccd | top, met2, x 38.65 | power-down; 1 turns the macro off |
-| por_n | input | vccd | top, met2, x 47.85 | chip power-on reset, active low; 0 turns the macro off |
+| por_n | input | vccd | top, met2, x 47.85 | chip power-on reset, active low; 0 turns the macro off; hold at 0 (or en at 0, or pd at 1) until vdda and vccd are up |
 | t0 to t5 | input, pull-down | vccd | top, met2, x 119.02 to 129.02, 2 um apart | trim pins, ORed into the fuse code: each 1 adds capacitance, so a pin can only lower the limit; an open pin reads 0. A pin held high draws 0.92 to 0.99 uA from its driver (supply bench, three corners) |
 | test_short | input, pull-down | vccd | top, met2, x 131.02 | 1: interval of 2^4 cycles, honoured only while the lock link reads intact and taken as a read ends (production test only); an open pin reads 0 |
 | fuse_t0 to fuse_t5 | analog | vccd | top, met2, x 225.42 to 235.42, 2 um apart | one terminal of a code fuse link whose other terminal is vssd; intact (at most 1 kOhm) reads 0, blown (at least 10 kOhm) or open reads 1. Read with 9.0 to 13.2 uA a cell for three clk periods (fuse_read, three corners); the pin stays under 0.3 V for links up to 10 kOhm |
@@ -130,6 +130,7 @@ The extraction takes wiring capacitance only (8,296 fF over the whole macro), no
 | quantity | range | note |
 |---|---|---|
 | vdda, vccd | 1.7 to 1.9 V | the two may differ: vdda 1.9 V with vccd 1.7 V and the reverse were run at ss_cold and ff_hot (make crossings on commit 366515f, doc/crossings.md) |
+| power-up | macro off (por_n = 0, en = 0 or pd = 1) until vdda and vccd are up | a power-up with the macro on can leave the core stopped, with no clk |
 | junction temperature | -40 to 100 C | |
 | ibias | 1 uA into the pin | the benches feed it from a pfet mirror off vdda (benches/bias_source.inc), so the pin never rises above the supply |
 | Vsync width | at least 1 us | longer pulses, up to several intervals, pass or are blocked whole |

@@ -78,6 +78,9 @@ and the run that showed it.
   counts only; the logic bench's random start with por_n held high (seed 47) passed a Vsync on
   edge 3, and the random code then stayed in force through the second interval
   (doc/failures.md). The preset lasts 11 clk edges: the read's three and eight on the final code.
+- The plan's start without por_n does not hold for the core, which starts only through the
+  preset: a power-up with the macro on can leave it with no clk. The macro is held off until both
+  supplies are up (doc/failures.md).
 - ft_fuse_sense takes its bias from a pfet diode into two triode nfets on vccd, not from ibias,
   which is on vdda and off while the macro is off. The trip is ratiometric: four mirror units
   into the link against one into a 12.5 kOhm res_generic_po reference, so trip = Rref/4.

@@ -570,3 +570,20 @@ The clean-clone CI run of 8249111, on a host as slow, then passed (SIGNOFF PASS 
 configurations; supply's longest run 25.5 minutes, the demo's frame run 1845 s of CPU), in 5105 s
 of wall time and 656.9 ngspice CPU-minutes: CI's budget of 30 minutes and its aim of 150
 CPU-minutes stay missed (doc/design_review.md).
+
+## Core: no start on a power-up with the macro on
+Cause: with vdda and vccd ramped together in 1 ms, en_a high and preset low throughout (the logic
+powered up with no reset and its preset count at 11 to 15), the extracted core gave 3, 5 and 0 clk
+edges in the 600 us after the ramp at tt, ss_cold and ff_hot, with vc at 0.4 to 0.7 mV (runs
+reported in issue 21, not repeated for this note). vc sits at vssa and the reset cell at 0 V, so
+comparator B's nfet pair carries no current and its output floats high; with cmp_a and cmp_b both
+high the phase latch holds q and qb low, vosc stays near vdda and the integrator holds vc at vssa.
+Only the preset leaves this state, and with no clk the logic never reaches a read or a preset, so
+every Vsync stays blocked until the next off. Every transistor-level bench wakes the core from
+off, through the preset, and the logic bench's random starts with por_n held high run on the
+real-number model, whose clock runs whether preset is high or low, so no bench saw it. No row of
+the specification is missed: the wake-up from off always runs the preset.
+Fix: documents only, the circuit and the RTL's logic unchanged. The claim that a part started
+without a reset runs its fuse code from its second interval on is withdrawn for the core; the
+README, the datasheet (por_n pin, operating conditions) and the RTL's header state the power-up
+rule: the macro is held off (por_n = 0, en = 0 or pd = 1) until vdda and vccd are up.
