@@ -250,7 +250,7 @@ macro, both built since.
      - the applied code is state that nothing refreshed: a start with por_n held high could leave code 000000 until the next off
      - the links are read at wake, at every terminal count and on the restart after each pass; the code, lock and test-mode flag load as a read ends, so from the second interval on the logic runs the fuse code
      - logic bench, case power_up with por_n held high (every flop random, the read path's too): from the second interval on the code equals fuse OR pins and locked equals the lock link
-     - handled for the logic on the real-number model, whose clock runs whether preset is high or low: case power_up 0 failures in 15 runs, 11 of them with por_n held high and every flop random (seed 47 among them, the case that found the missing read after a restart, doc/failures.md), CI run of commit 391d042; the RTL without that read fails the bench. The core does not start without the preset: a start with por_n held high can leave it with no clk, so the macro is held off until vdda and vccd are up (documented power-up rule, README and datasheet)
+     - handled for the logic on the real-number model, whose clock runs whether preset is high or low: case power_up 0 failures in 15 runs, 11 of them with por_n held high and every flop random (seed 47 among them, the case that found the missing read after a restart, doc/failures.md), CI run of commit 391d042; the RTL without that read fails the bench. The core does not start without the preset (documented power-up rule, README and datasheet)
    * - F3
      - until the read ended the lock was taken as set, so a test_short sampled at wake was always dropped and the frame bench's three frames would need 0.21 s
      - short = test_short and not lock, taken on the edge that ends a read, so an unburnt part runs 2^4 from the first read
